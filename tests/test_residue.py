@@ -1,0 +1,62 @@
+# ==============================================================================
+# test_residue.py: known answers of the path gain fit
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from telcyc.residue import ResidueError, fit_paths
+
+VREF = 0.6
+
+
+def stage_frame(vin, gain_a, gain_b, offset_a=0.0, offset_b=0.0, noise=0.0, seed=1):
+    """Residues r0..r11 and decisions d1..d12 of a stage with known paths."""
+    generator = np.random.default_rng(seed)
+    residues = [vin]
+    decisions = []
+    for stage in range(1, 13):
+        level = residues[-1]
+        decision = 1 if level > VREF / 4 else -1 if level < -VREF / 4 else 0
+        decisions.append(decision)
+        if stage == 12:
+            break
+        gain, offset = (gain_b, offset_b) if stage % 2 else (gain_a, offset_a)
+        residue = gain * level - decision * (gain - 1) * VREF + offset + noise * generator.normal()
+        residues.append(residue)
+    return residues, decisions
+
+
+INPUTS = [-0.55, -0.31, -0.12, 0.07, 0.22, 0.43]
+
+
+@pytest.mark.parametrize("gain_a, gain_b", [(2.006, 1.994), (1.994, 2.006), (1.97, 2.0)])
+def test_fit_recovers_each_path(gain_a, gain_b):
+    frames = [stage_frame(vin, gain_a, gain_b, 1e-3, -2e-3) for vin in INPUTS]
+    fit_a, fit_b = fit_paths(frames)
+    assert fit_a.gain == pytest.approx(gain_a, abs=1e-9)
+    assert fit_b.gain == pytest.approx(gain_b, abs=1e-9)
+    assert fit_a.offset == pytest.approx(1e-3, abs=1e-9)
+    assert fit_b.offset == pytest.approx(-2e-3, abs=1e-9)
+    assert fit_a.reference == pytest.approx(VREF, rel=1e-9)
+
+
+def test_fit_with_noise_within_budget():
+    frames = [stage_frame(vin, 2.004, 1.998, noise=1e-4, seed=index) for index, vin in enumerate(INPUTS)]
+    fit_a, fit_b = fit_paths(frames)
+    assert abs(fit_a.gain - 2.004) / 2.004 < 2e-4
+    assert abs(fit_b.gain - 1.998) / 1.998 < 2e-4
+
+
+def test_dirty_record_fails():
+    frames = [stage_frame(vin, 2.0, 2.0, noise=2e-2, seed=index) for index, vin in enumerate(INPUTS)]
+    with pytest.raises(ResidueError):
+        fit_paths(frames)
+
+
+def test_short_record_fails():
+    residues, decisions = stage_frame(0.1, 2.0, 2.0)
+    with pytest.raises(ResidueError):
+        fit_paths([(residues[:6], decisions)])
+    with pytest.raises(ValueError):
+        fit_paths([(residues, decisions[:11])])
