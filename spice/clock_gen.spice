@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt clock_gen clk run1 hold1 track1 run2 track2 qhi qlo
-+                 p1 p1b p2 p2b rst rstb strobe dec_hi dec_lo trk trkb
++                 p1 p1b p2 p2b rst rstb rsti strobe dec_hi dec_lo trk trkb
 +                 top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
 +                 top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
 +                 vddd vssd
@@ -43,6 +43,12 @@ xd2b      l2a     l2b     vddd    vssd    clock_gen_slow l=0.7
 xd2c      l2b     l2c     vddd    vssd    clock_gen_inv wn=1 wp=2
 xd2d      l2c     p2i     vddd    vssd    clock_gen_inv wn=4 wp=8
 xd2e      p2i     p2ib    vddd    vssd    clock_gen_inv wn=3 wp=6
+
+* Mid phases, from the first tap of each delay line. A sampling path's bottom
+* plates open on them, after its top plates and before the amplifying path lets
+* go of the OTA, which drifts once its loop is open.
+xm1       l1a     m1      vddd    vssd    clock_gen_inv
+xm2       l2a     m2      vddd    vssd    clock_gen_inv
 
 * feedback lines
 xf1a      p1i     m1a     vddd    vssd    clock_gen_slow l=0.85
@@ -116,7 +122,6 @@ xlpl      dl      gnb     gn      pl      plb     vddd    vssd    clock_gen_latc
 * ------------------------------------------------------------------------------
 
 * amplify terms
-xam1      p1i     r1      am1n    vddd    vssd    clock_gen_nand2
 xam2      p2i     r2      am2n    vddd    vssd    clock_gen_nand2
 
 * tracking
@@ -132,12 +137,21 @@ xtb1      e1      tr1     tb1n    vddd    vssd    clock_gen_nand2
 xtb2      e2      t2      tb2n    vddd    vssd    clock_gen_nand2
 xtb       tb1n    tb2n    tb      vddd    vssd    clock_gen_nand2
 
+* sampling terms, on the mid phases
+xsm1      m1      r1      sm1n    vddd    vssd    clock_gen_nand2
+xsm2      m2      r2      sm2n    vddd    vssd    clock_gen_nand2
+
 * summing node and output switches
 xcna      p1i     rh1     cnan    vddd    vssd    clock_gen_nand2
 xsa1      p1i     h1      sa1n    vddd    vssd    clock_gen_nand2
-xsa       sa1n    am2n    sa      vddd    vssd    clock_gen_nand2
-xfa       cnan    am2n    fa      vddd    vssd    clock_gen_nand2
-xfb       am1n    am2n    fb      vddd    vssd    clock_gen_nand2
+xsa       sa1n    sm2n    sa      vddd    vssd    clock_gen_nand2
+xfa       cnan    sm2n    fa      vddd    vssd    clock_gen_nand2
+xfb       sm1n    am2n    fb      vddd    vssd    clock_gen_nand2
+
+* summing nodes to vrefn while tracking and from the late fall to the next early rise
+xrg       gn      eg      rgn     vddd    vssd    clock_gen_nand2
+xtkb      tk      tkb     vddd    vssd    clock_gen_inv
+xri       tkb     rgn     ri      vddd    vssd    clock_gen_nand2
 
 * reference selects
 xhia      p1i     r1      dh      hian    vddd    vssd    clock_gen_nand3
@@ -165,6 +179,7 @@ xo_trk    tk      trk     vddd    vssd    clock_gen_buf2
 xo_trkb   tk      trkb    vddd    vssd    clock_gen_buf3
 xo_rst    tk      rst     vddd    vssd    clock_gen_buf2
 xo_rstb   tk      rstb    vddd    vssd    clock_gen_buf3
+xo_rsti   ri      rsti    vddd    vssd    clock_gen_buf2
 
 * strobe and decision pins
 xo_strobe stn     strobe  vddd    vssd    clock_gen_buf3
@@ -188,8 +203,8 @@ xo_rzb_a  rzan    rzb_a   vddd    vssd    clock_gen_buf2
 * path B
 xo_top_b  tb      top_b   vddd    vssd    clock_gen_buf2
 xo_conn_b am2n    conn_b  vddd    vssd    clock_gen_buf3
-xo_so_b   am1n    so_b    vddd    vssd    clock_gen_buf3
-xo_sob_b  am1n    sob_b   vddd    vssd    clock_gen_buf2
+xo_so_b   sm1n    so_b    vddd    vssd    clock_gen_buf3
+xo_sob_b  sm1n    sob_b   vddd    vssd    clock_gen_buf2
 xo_fo_b   fb      fo_b    vddd    vssd    clock_gen_buf2
 xo_fob_b  fb      fob_b   vddd    vssd    clock_gen_buf3
 xo_rhi_b  hibn    rhi_b   vddd    vssd    clock_gen_buf3
@@ -216,7 +231,6 @@ cwr2    r2    vssd  5f
 cwt2    t2    vssd  5f
 cwdh    dh    vssd  5f
 cwdl    dl    vssd  5f
-cwam1n  am1n  vssd  5f
 cwam2n  am2n  vssd  5f
 
 .ends clock_gen

@@ -2,10 +2,10 @@
 * ota.spice: OTA level, core with gain-boost amplifiers and CMFB
 * ==============================================================================
 
-.subckt ota inp inn outp outn rst rstb p1 p1b p2 p2b vcmo vrefn
+.subckt ota inp inn outp outn rst rstb rsti p1 p1b p2 p2b vcmo vrefn
 +           vbn vbp vbnc vbpc vnref vpref vdda vssa
 
-xcore  inp inn outp outn rst rstb ctl
+xcore  inp inn outp outn rst rstb rsti ctl
 +      nfold_p nfold_n ngate_p ngate_n pfold_p pfold_n pgate_p pgate_n
 +      vrefn vbp vbn vdda vssa ota_core
 

@@ -2,7 +2,7 @@
 * ota_core.spice: gain-boosted folded-cascode OTA core
 * ==============================================================================
 
-.subckt ota_core inp inn outp outn rst rstb ctl
+.subckt ota_core inp inn outp outn rst rstb rsti ctl
 +                nfold_p nfold_n ngate_p ngate_n pfold_p pfold_n pgate_p pgate_n
 +                vrefn vbp vbn vdda vssa
 
@@ -42,9 +42,11 @@ xcaspn  outn pgate_n pfold_n vdda    sky130_fd_pr__pfet_01v8_lvt   w=100    l=0.
 * Reset switches
 * ------------------------------------------------------------------------------
 
-* inputs to vrefn: 1.1 V of drive at 1.62 V (ron_nfet_01v8_ohm_um at 0.5 V in delay_ss_cold)
-xrsip   inp rst vrefn vssa           sky130_fd_pr__nfet_01v8       w=0.5    l=0.15  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
-xrsin   inn rst vrefn vssa           sky130_fd_pr__nfet_01v8       w=0.5    l=0.15  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+* Inputs to vrefn while tracking and in every gap between phases, so that each
+* path meets summing nodes that hold no charge from the other path's phase.
+* 4 um is 0.43 kohm at 0.5 V, ss_cold (delay_ss_cold): 0.13 ns on 0.3 pF.
+xrsip   inp rsti vrefn vssa          sky130_fd_pr__nfet_01v8       w=4      l=0.15  nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58
+xrsin   inn rsti vrefn vssa          sky130_fd_pr__nfet_01v8       w=4      l=0.15  nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58
 * output short: LVT pair conducts over 0.5..1.1 V (delay_ss_cold)
 xrson   outp rst outn vssa           sky130_fd_pr__nfet_01v8_lvt   w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xrsop   outp rstb outn vdda          sky130_fd_pr__pfet_01v8_lvt   w=4      l=0.35  nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt stage vinp vinn vrefp vrefn vcm vthp vthn outp outn qhi qlo strobe
-+             trk trkb rst rstb p1 p1b p2 p2b
++             trk trkb rst rstb rsti p1 p1b p2 p2b
 +             top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
 +             top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
 +             vbn vbp vbnc vbpc vnref vpref vdda vssa
@@ -35,7 +35,7 @@ xpath_b tpb tnb spb snb fpb fnb sump sumn outp outn vrefp vrefn vcm
 * ------------------------------------------------------------------------------
 
 * sump carries the p-side top plates, so it is the input that lowers outp
-xota sumn sump outp outn rst rstb p1 p1b p2 p2b vcm vrefn
+xota sumn sump outp outn rst rstb rsti p1 p1b p2 p2b vcm vrefn
 +    vbn vbp vbnc vbpc vnref vpref vdda vssa ota
 
 * ------------------------------------------------------------------------------

@@ -18,7 +18,7 @@ xladder vrefp vrefn vthp vcm vthn vssa ref_ladder
 * ------------------------------------------------------------------------------
 
 xclock clk run1 hold1 track1 run2 track2 qhi qlo
-+      p1 p1b p2 p2b rst rstb strobe dec_hi dec_lo trk trkb
++      p1 p1b p2 p2b rst rstb rsti strobe dec_hi dec_lo trk trkb
 +      top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
 +      top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
 +      vddd vssd clock_gen
@@ -28,7 +28,7 @@ xclock clk run1 hold1 track1 run2 track2 qhi qlo
 * ------------------------------------------------------------------------------
 
 xstage vinp vinn vrefp vrefn vcm vthp vthn outp outn qhi qlo strobe
-+      trk trkb rst rstb p1 p1b p2 p2b
++      trk trkb rst rstb rsti p1 p1b p2 p2b
 +      top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
 +      top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
 +      vbn vbp vbnc vbpc vnref vpref vdda vssa stage

@@ -30,17 +30,22 @@ def fit_path(pairs):
     if len(pairs) < 4:
         raise ResidueError(f"{len(pairs)} residues are too few for a fit")
     previous, decision, residue = (np.array(column, dtype=float) for column in zip(*pairs))
-    matrix = np.column_stack([previous, -decision, np.ones_like(previous)])
-    rank = np.linalg.matrix_rank(matrix)
-    if rank < 3:
-        raise ResidueError("residues do not span both decisions and levels; add inputs")
+
+    # With a single decision value K folds into c, and G is still found
+    varied = len(set(decision)) > 1
+    columns = [previous, np.ones_like(previous)] + ([-decision] if varied else [])
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < len(columns):
+        raise ResidueError("residues do not span enough levels for a fit; add inputs")
     solution, *_ = np.linalg.lstsq(matrix, residue, rcond=None)
-    gain, reference_term, offset = solution
     error = residue - matrix @ solution
     rms = float(np.sqrt(np.mean(error ** 2)))
     if rms > FIT_LIMIT:
         raise ResidueError(f"residue fit leaves {rms * 1e3:.2f} mV rms; the record is not a clean stage")
-    return PathFit(float(gain), float(reference_term / (gain - 1)), float(offset), rms, len(pairs))
+
+    gain, offset = float(solution[0]), float(solution[1])
+    reference = float(solution[2] / (gain - 1)) if varied else float("nan")
+    return PathFit(gain, reference, offset, rms, len(pairs))
 
 
 def path_pairs(frames):

@@ -48,6 +48,15 @@ def test_fit_with_noise_within_budget():
     assert abs(fit_b.gain - 1.998) / 1.998 < 2e-4
 
 
+def test_single_decision_value_still_gives_gain():
+    # inputs this close to zero keep every decision at 0, so K can't be fitted
+    frames = [stage_frame(vin, 2.003, 1.997, 1e-5, -1e-5) for vin in (-5e-5, 7e-5)]
+    assert all(decision == 0 for _, decisions in frames for decision in decisions)
+    fit_a, fit_b = fit_paths(frames)
+    assert fit_a.gain == pytest.approx(2.003, abs=1e-9)
+    assert fit_b.gain == pytest.approx(1.997, abs=1e-9)
+
+
 def test_dirty_record_fails():
     frames = [stage_frame(vin, 2.0, 2.0, noise=2e-2, seed=index) for index, vin in enumerate(INPUTS)]
     with pytest.raises(ResidueError):

@@ -1,0 +1,140 @@
+* ==============================================================================
+* cm_loop.sp: common-mode loop through the SC CMFB
+* ==============================================================================
+
+.include ../spice/ota_core.spice
+.include ../spice/boost_amp_n.spice
+.include ../spice/boost_amp_p.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+
+.param hold=0 vt=0
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+
+vsupply  vsup  0     {vdd}
+rsupply  vsup  vdda  1
+vground  vssa  0     0
+vcmo     vcmos 0     0.8
+rcmo     vcmos vcmo  50
+vrefn    vrns  0     0.5
+rrefn    vrns  vrefn 50
+ibias    vdda  ibias 10u
+
+* CMFB frozen in p1: set a senses, set b is at its refresh levels
+vp1      p1    0  {vdd}
+vp1b     p1b   0  0
+vp2      p2    0  0
+vp2b     p2b   0  {vdd}
+vrst     rst   0  0
+vrstb    rstb  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* OTA from its leaves, loop broken at ctl
+* ------------------------------------------------------------------------------
+
+xbias  ibias vbn vbp vbnc vbpc vnref vpref spare vdda vssa bias
+vspare spare vdda 0
+xcore  inp inn outp outn rst rstb rst ctly
++      nfold_p nfold_n ngate_p ngate_n pfold_p pfold_n pgate_p pgate_n
++      vrefn vbp vbn vdda vssa ota_core
+xbnp   nfold_p vnref ngate_p vbp vbn vbnc vdda vssa boost_amp_n
+xbnn   nfold_n vnref ngate_n vbp vbn vbnc vdda vssa boost_amp_n
+xbpp   pfold_p vpref pgate_p vbp vbn vbpc vdda vssa boost_amp_p
+xbpn   pfold_n vpref pgate_n vbp vbn vbpc vdda vssa boost_amp_p
+xcmfb  outp outn ctlx p1 p1b p2 p2b vcmo vbp vdda vssa cmfb
+
+* y is the gate side, x the CMFB side
+vbreak ctly ctlx dc 0 ac 1
+ibreak 0    ctly dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Amplify and hold loads
+* ------------------------------------------------------------------------------
+
+* Cf 0.5 pF; Cs 0.5 pF to the references in amplify, to the output in hold
+xcfp   inn outp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcfn   inp outn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcsp   inn csbp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcsn   inp csbn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+csump  inn 0 50f
+csumn  inp 0 50f
+rcsgp  csbp vcmo {hold ? 1e12 : 10}
+rcsop  csbp outp {hold ? 10 : 1e12}
+rcsgn  csbn vcmo {hold ? 1e12 : 10}
+rcson  csbn outn {hold ? 10 : 1e12}
+
+* 0.35 pF a side always, 1.15 pF more in amplify
+xclp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+xcln   outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+rl2p   outp l2p {hold ? 1e12 : 10}
+rl2n   outn l2n {hold ? 1e12 : 10}
+xcl2p  l2p 0 sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xcl2n  l2n 0 sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+
+* ------------------------------------------------------------------------------
+* DC servos (open above 1 Hz)
+* ------------------------------------------------------------------------------
+
+* the summing nodes sit at vrefn and hold the differential output at vt
+esp    sp 0 vol='0.5 - 0.5*(v(outp) - v(outn) - vt)'
+esn    sn 0 vol='0.5 + 0.5*(v(outp) - v(outn) - vt)'
+lsp    sp inp 1e9
+lsn    sn inn 1e9
+* ctl at the SC steady state
+ectl   ctlsrv 0 vol='(v(outp) + v(outn))/2 - v(vcmo) + v(vbp)'
+lctl   ctlsrv ctly 1e9
+
+.control
+set pmmin_s = 1000
+set fcmin_s = 1e12
+foreach h 0 1
+  foreach v -0.3 0 0.3
+    alterparam hold = $h
+    alterparam vt = $v
+    reset
+
+    * voltage injection
+    alter @vbreak[acmag] = 1
+    alter @ibreak[acmag] = 0
+    ac dec 40 1e3 1e10
+    let tv = -v(ctlx) / v(ctly)
+    set vplot = $curplot
+
+    * current injection
+    alter @vbreak[acmag] = 0
+    alter @ibreak[acmag] = 1
+    ac dec 40 1e3 1e10
+    let ix = i(vbreak)
+    let ti = ix / (1 - ix)
+    let t = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+    let tmag = mag(t)
+    let tph = 180/pi*cph(t)
+
+    * a failed measure leaves the sentinels, which fail the row
+    let fc = 1e-3
+    let pha = -180
+    meas ac fc when tmag=1 fall=1
+    meas ac pha find tph at=fc
+    let pm = 180 + pha
+    echo "cm loop, hold $h, vt $v: crossover $&fc Hz, margin $&pm deg"
+
+    let both = vector(2)
+    let both[0] = pm
+    let both[1] = $pmmin_s
+    let pmmin = vecmin(both)
+    set pmmin_s = "$&pmmin"
+    let both[0] = fc
+    let both[1] = $fcmin_s
+    let fcmin = vecmin(both)
+    set fcmin_s = "$&fcmin"
+  end
+end
+echo "phase_margin_deg = $pmmin_s"
+let fcmin_mhz = fcmin/1e6
+echo "crossover_mhz = $&fcmin_mhz"
+.endc
+
+.end

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# convert.py: DC conversions of the whole macro
+# ==============================================================================
+"""Converts eight DC inputs with the macro and its controller at one corner.
+
+Run by signoff as a command bench, or by hand:
+    python3 bench/convert.py --corner tt [--inputs 4] [--workdir build/convert]
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from telcyc.bench import SimulationError, crossings, figure, from_signoff, standalone  # noqa: E402
+from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct, word_from_gain  # noqa: E402
+from telcyc.residue import ResidueError, fit_paths  # noqa: E402
+
+VREF = 0.6
+LSB = 2 * VREF / (1 << CODE_BITS)
+
+# Eight differential inputs over full scale, none on a code edge or a threshold
+INPUTS = [-0.5512, -0.4087, -0.2641, -0.1194, 0.0317, 0.1762, 0.3309, 0.5236]
+
+# Residue run at the trim condition for corners away from 1.8 V and 27 C
+TRIM_INPUTS = [-0.4087, 0.0317, 0.3309]
+
+
+def residue_frames(result):
+    decisions = result.decisions()
+    return [(result.residues(frame), decisions[frame]) for frame in range(len(decisions))]
+
+
+def decision_delays(result, vdd):
+    """Clock edge to dec_hi/dec_lo crossing at half supply, over the measured frames."""
+    waves = result.waves
+    time_axis = waves["time"]
+    clock = crossings(time_axis, waves["v(clk)"], vdd / 2)
+    begin = result.run.sample_time(result.run.warmup_frames)
+    delays = []
+    for pin in ("v(dec_hi)", "v(dec_lo)"):
+        for moment in crossings(time_axis, waves[pin], vdd / 2):
+            earlier = clock[clock < moment]
+            if moment > begin and earlier.size:
+                delays.append(moment - earlier[-1])
+    if not delays:
+        raise SimulationError("the decision pins never changed")
+    return min(delays), max(delays)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--inputs", type=int, default=len(INPUTS), help="how many of the inputs")
+    parser.add_argument("--workdir", default="build/convert")
+    options = parser.parse_args(argv)
+
+    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    inputs = INPUTS[:options.inputs]
+
+    # Conversions at the corner
+    result = MacroRun(inputs, setting.vdd, name="convert").run(setting)
+    decisions = result.decisions()
+
+    # Weight words from residues at 1.8 V and 27 C of the same die
+    if setting.vdd == 1.8 and setting.temp == 27:
+        trim = result
+    else:
+        trim_setting = setting.at_test_condition()
+        trim = MacroRun(TRIM_INPUTS, 1.8, name="residue").run(trim_setting)
+    try:
+        fit_a, fit_b = fit_paths(residue_frames(trim))
+    except ResidueError as error:
+        raise SimulationError(f"residue run: {error}") from None
+    word_a = word_from_gain(fit_a.gain)
+    word_b = word_from_gain(fit_b.gain)
+    print(f"path A gain {fit_a.gain:.5f}, word {word_a:#06x}; path B gain {fit_b.gain:.5f}, word {word_b:#06x}")
+
+    # Codes
+    codes = [reconstruct(frame, word_a, word_b) for frame in decisions]
+    ideal = [ideal_code(vin, VREF) for vin in inputs]
+    errors = [code - want for code, want in zip(codes, ideal)]
+    for vin, code, want in zip(inputs, codes, ideal):
+        print(f"input {vin:+.4f} V: code {code:4d}, ideal {want:4d}, error {code - want:+d}")
+
+    scale = np.array(inputs) / LSB
+    slope, intercept = np.polyfit(scale, np.array(codes) + 0.5, 1)
+    low, high = decision_delays(result, setting.vdd)
+
+    figure("code_error_lsb", max(abs(error) for error in errors))
+    figure("offset_lsb", intercept - 512)
+    figure("gain_error_pct", (slope - 1) * 100)
+    figure("power_mw", result.power() * 1e3)
+    figure("clk_to_dec_min_ns", low * 1e9)
+    figure("clk_to_dec_max_ns", high * 1e9)
+    figure("gain_a", fit_a.gain, 7)
+    figure("gain_b", fit_b.gain, 7)
+    figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SimulationError as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# startup.py: macro start-up from a supply ramp
+# ==============================================================================
+"""Time from the start of a 1 us supply ramp to a settled output common mode and charged
+bootstrap capacitors, with the controller running frames from reset.
+
+    python3 bench/startup.py --corner tt
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from telcyc.bench import SimulationError, figure, from_signoff, standalone  # noqa: E402
+from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
+
+RAMP = 1e-6
+FRAMES = 4
+INPUT = 0.2217
+COMMON_MODE_BAND = 10e-3
+BOOST_BAND = 0.02
+
+# boost capacitor plates of the four bootstrapped switches
+BOOTSTRAPS = ["xcore.xstage.xboot_ap", "xcore.xstage.xboot_an", "xcore.xstage.xboot_bp", "xcore.xstage.xboot_bn"]
+BOOST_PLATES = ("top", "bot")
+
+
+def settled_after(times, values, final, band):
+    """First sample time after which every sample stays within band of final."""
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] == len(values) - 1:
+        return None
+    return times[outside[-1] + 1]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--workdir", default="build/startup")
+    options = parser.parse_args(argv)
+    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    vdd = setting.vdd
+
+    plates = [f"{switch}.{plate}" for switch in BOOTSTRAPS for plate in BOOST_PLATES]
+    run = MacroRun([INPUT] * FRAMES, vdd, warmup_frames=0, supply_ramp=RAMP, name="startup",
+                   extra_saves=plates + ["xcore.trk"])
+    result = run.run(setting)
+    waves = result.waves
+    time = waves["time"]
+
+    # Samples at every clock edge after the ramp
+    edges = np.array(run.edges(run.edge_count()))
+    samples = edges - 1e-9
+    last_frame = samples >= run.sample_time(FRAMES - 1)
+
+    common = np.interp(samples, time, (waves["v(xcore.outp)"] + waves["v(xcore.outn)"]) / 2)
+    end = run.stop_time()
+    common_ready = settled_after(samples, common, np.mean(common[last_frame]), COMMON_MODE_BAND)
+
+    # a boost capacitor is judged while its switch is off, when it is being recharged
+    off = np.interp(samples, time, waves["v(xcore.trk)"]) < vdd / 2
+    boost_ready = []
+    for switch in BOOTSTRAPS:
+        voltage = np.interp(samples[off], time, waves[f"v({switch}.top)"] - waves[f"v({switch}.bot)"])
+        final = np.mean(voltage[last_frame[off]])
+        boost_ready.append(settled_after(samples[off], voltage, final, BOOST_BAND * final))
+        print(f"{switch.split('.')[-1]}: boost capacitor {final:.3f} V")
+
+    moments = [common_ready] + boost_ready
+    if any(moment is None for moment in moments):
+        print(f"not settled within the {end * 1e6:.2f} us run; ready is taken as the run's end")
+        ready = end
+    else:
+        ready = max(moments)
+    print(f"common mode {np.mean(common[last_frame]):.4f} V")
+
+    decisions = result.decisions()
+    for frame, frame_decisions in enumerate(decisions):
+        code = reconstruct(frame_decisions, 0x8000, 0x8000)
+        print(f"frame {frame}: code {code}, ideal {ideal_code(INPUT)} with nominal words")
+
+    figure("ready_us", ready * 1e6)
+    figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SimulationError as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,150 @@
+# ==============================================================================
+# bench.py: ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from telcyc.corners import ROOT, kit_header, load_corners
+
+LEVELS = ["ota", "stage", "telcyc_core"]
+LEAVES = ["bias", "ota_core", "boost_amp_n", "boost_amp_p", "cmfb", "comparator", "ref_ladder",
+          "clock_gen", "bootstrap_switch", "path_switches", "cap_array"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice or Icarus run that failed or printed an error."""
+
+
+@dataclass
+class Setting:
+    """Where a command bench runs and what it simulates."""
+    corner: str
+    vdd: float
+    temp: float
+    header: str
+    cells: str
+    workdir: Path
+    seed: str
+
+    def at_test_condition(self):
+        """The same die at the trim condition, 1.8 V and 27 C."""
+        return Setting(self.corner, 1.8, 27.0, retarget(self.header, 1.8, 27.0),
+                       self.cells, self.workdir, self.seed)
+
+
+def retarget(header, vdd, temp):
+    text, count_temp = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", header)
+    text, count_vdd = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+    if count_temp != 1 or count_vdd != 1:
+        raise SimulationError("header has no single .temp and .param vdd line to move")
+    return text
+
+
+def from_signoff():
+    """The corner and netlists that signoff hands to a command bench."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return Setting(
+        corner=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        cells=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        workdir=Path(os.environ["SIGNOFF_DIR"]),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+    )
+
+
+def standalone(corner_name, workdir):
+    """The same inputs built from the sources, for runs outside signoff."""
+    corner = load_corners()[corner_name]
+    cells = "\n".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    return Setting(corner_name, corner.vdd, corner.temp, kit_header(corner), cells, workdir, "")
+
+
+def levels():
+    return "\n".join((ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+ERROR_PATTERNS = re.compile(r"(?mi)^(error|.*\berror:|.*fatal|.*timestep too small|.*singular matrix"
+                            r"|.*no such vector|.*failed!)")
+
+
+# One thread a run. XSPICE bridges make ngspice drop trtol from 7 to 1, which
+# tripled the time points of a macro run; xtrtol keeps 7, and the macro decks
+# tighten reltol instead (doc/failures/sim-xspice-trtol.rst).
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\n"
+
+
+def run_ngspice(deck, workdir, name, timeout=3600):
+    workdir = Path(workdir)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {log_path}")
+    match = ERROR_PATTERNS.search(log)
+    if match:
+        raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log_path}")
+    return log
+
+
+def compile_controller(workdir):
+    """Compile the controller and its d_cosim wrapper for Icarus."""
+    target = Path(workdir) / "ctrl_cosim.vvp"
+    sources = [ROOT / "tb" / "ctrl_cosim.sv", ROOT / "rtl" / "telcyc_ctrl.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def read_vectors(path, names):
+    """Read an ngspice wrdata file: a time column before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    vectors = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        vectors[name] = data[:, 2 * index + 1]
+    return vectors
+
+
+def figure(name, value, digits=5):
+    if not np.isfinite(value):
+        raise SimulationError(f"figure {name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def crossings(time, wave, level, rising=None):
+    """Times where a wave crosses a level, linearly interpolated."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

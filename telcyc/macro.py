@@ -1,0 +1,290 @@
+# ==============================================================================
+# macro.py: whole-macro transient with the controller in d_cosim
+# ==============================================================================
+
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from telcyc.bench import SimulationError, compile_controller, levels, read_vectors, run_ngspice
+from telcyc.reconstruct import DECISIONS, RecordError, parse_record
+
+PERIOD = 125e-9
+HALF = PERIOD / 2
+EDGE = 0.5e-9
+CLOCK_DELAY = 5e-9
+VREFP = 1.1
+VREFN = 0.5
+VCM = 0.8
+BIAS_CURRENT = 10e-6
+
+# Half periods from the first rising edge: reset is released in the third high half, so
+# the first frame's h12 starts at edge 6 and frame f samples at edge 10 + 16 f.
+RESET_EDGE = 4
+FIRST_SAMPLE_EDGE = 10
+FRAME_EDGES = 16
+
+# SC CMFB control node, which has no DC path of its own
+CMFB_CONTROL = "xcore.xstage.xota.ctl"
+
+SAVED = ["clk", "dec_hi", "dec_lo", "xcore.outp", "xcore.outn", "vrefp", "vrefn"]
+SUPPLIES = ["vdda_src", "vddd_src", "vrefp_src", "vrefn_src"]
+
+
+@dataclass
+class MacroRun:
+    """A run of the macro over consecutive frames, one differential DC input each."""
+    inputs: list
+    vdd: float
+    duty: float = 0.5
+    warmup_frames: int = 1
+    name: str = "macro"
+    stretch: dict = field(default_factory=dict)
+    supply_ramp: float = 0.0
+    extra_saves: list = field(default_factory=list)
+    settled: bool = True
+
+    # --------------------------------------------------------------------------
+    # Clock schedule
+    # --------------------------------------------------------------------------
+
+    @property
+    def frames(self):
+        return self.warmup_frames + len(self.inputs)
+
+    def half_period(self, index):
+        """Length of half period index; stretch maps (frame, k) of h_k to a length."""
+        for (frame, phase), length in self.stretch.items():
+            if index == self.sample_edge(frame + self.warmup_frames) + phase:
+                return length
+        return self.duty * PERIOD if index % 2 == 0 else (1 - self.duty) * PERIOD
+
+    def edges(self, count):
+        times = [CLOCK_DELAY + self.supply_ramp]
+        for index in range(count - 1):
+            times.append(times[-1] + self.half_period(index))
+        return times
+
+    def sample_edge(self, frame):
+        return FIRST_SAMPLE_EDGE + FRAME_EDGES * frame
+
+    def edge_count(self):
+        # the last frame's decisions come out at the end of h12 of the frame after it
+        return self.sample_edge(self.frames - 1) + 14
+
+    def edge_time(self, index):
+        return self.edges(index + 1)[index]
+
+    def sample_time(self, frame):
+        return self.edge_time(self.sample_edge(frame))
+
+    def phase_end(self, frame, phase):
+        """End of h_phase of measured frame (counted after the warm-up frames)."""
+        return self.edge_time(self.sample_edge(frame + self.warmup_frames) + phase + 1)
+
+    def stop_time(self):
+        return self.edges(self.edge_count())[-1] + 5e-9
+
+    def input_levels(self):
+        return [self.inputs[0]] * self.warmup_frames + list(self.inputs)
+
+    # --------------------------------------------------------------------------
+    # Netlist
+    # --------------------------------------------------------------------------
+
+    def clock_source(self):
+        points = ["0 0"]
+        level = 0.0
+        for time in self.edges(self.edge_count()):
+            points.append(f"{time:.5e} {level:g}")
+            level = self.vdd if level == 0 else 0.0
+            points.append(f"{time + EDGE:.5e} {level:g}")
+        return f"vclk_src clk_s 0 pwl({' '.join(points)})"
+
+    def input_sources(self):
+        sources = []
+        for name, sign in (("vinp", 1), ("vinn", -1)):
+            values = [VCM + sign * vin / 2 for vin in self.input_levels()]
+            points = [f"0 {values[0]:.6f}"]
+            for frame in range(1, len(values)):
+                change = self.sample_time(frame - 1) + 100e-9
+                points.append(f"{change:.5e} {values[frame - 1]:.6f}")
+                points.append(f"{change + 1e-9:.5e} {values[frame]:.6f}")
+            sources.append(f"{name}_src {name}_s 0 pwl({' '.join(points)})")
+        return "\n".join(sources)
+
+    def supply_source(self, node, level):
+        if self.supply_ramp:
+            return f"{node}_src {node}_s 0 pwl(0 0 {self.supply_ramp:.4e} {level})"
+        return f"{node}_src {node}_s 0 {level}"
+
+    def vectors(self):
+        return ([f"v({node})" for node in SAVED + self.extra_saves]
+                + [f"i({source})" for source in SUPPLIES])
+
+    def circuit(self, header, cells):
+        vdd = self.vdd
+        release = self.edge_time(RESET_EDGE) + 30e-9
+        lines = [
+            f"* {self.name}: Telcyc macro with its controller",
+            header,
+            cells,
+            levels(),
+            "",
+            "* supplies, references and bias",
+            self.supply_source("vdda", vdd),
+            "rdda      vdda_s vdda 1",
+            self.supply_source("vddd", vdd),
+            "rddd      vddd_s vddd 1",
+            "rssa      vssa   0    1",
+            "rssd      vssd   0    1",
+            self.supply_source("vrefp", VREFP),
+            "rrefp     vrefp_s vrefp 50",
+            self.supply_source("vrefn", VREFN),
+            "rrefn     vrefn_s vrefn 50",
+            f"ibias_src vdda_s ibias {BIAS_CURRENT}",
+            "",
+            "* input",
+            self.input_sources(),
+            "rinp vinp_s vinp 1k",
+            "rinn vinn_s vinn 1k",
+            "",
+            "* clock",
+            self.clock_source(),
+            "rclk clk_s clk 50",
+            "",
+            "xcore vinp vinn vrefp vrefn ibias clk run1 hold1 track1 run2 track2 dec_hi dec_lo",
+            "+     vdda vssa vddd vssd telcyc_core",
+            "",
+            "* controller",
+            f"vrst_src   rst_s   0 pwl(0 0 {release:.5e} 0 {release + EDGE:.5e} {vdd})",
+            f"vstart_src start_s 0 pwl(0 0 {release:.5e} 0 {release + EDGE:.5e} {vdd})",
+            "abridge_in [clk rst_s start_s dec_hi dec_lo] [d_clk d_rst d_start d_hi d_lo] to_logic",
+            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p",
+            "acontrol [d_clk d_rst d_start d_hi d_lo] [d_run1 d_hold1 d_track1 d_run2 d_track2 d_valid]",
+            "+        controller",
+            '.model controller d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"] delay=0.3n',
+            "abridge_out [d_run1 d_hold1 d_track1 d_run2 d_track2] [e_run1 e_hold1 e_track1 e_run2 e_track2]",
+            "+           to_analog",
+            f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n",
+        ]
+        # the controller's output cells drive the enable pins through about 500 ohm
+        for enable in ("run1", "hold1", "track1", "run2", "track2"):
+            lines.append(f"r{enable} e_{enable} {enable} 500")
+        return lines
+
+    def netlist(self, header, cells, common_mode_control=None):
+        lines = self.circuit(header, cells)
+        if common_mode_control is not None:
+            lines.append(f".ic v({CMFB_CONTROL})={common_mode_control:.6f}")
+        vectors = " ".join(self.vectors())
+        lines += [
+            ".options klu reltol=5e-4",
+            ".control",
+            f"save {vectors}",
+            f"tran 2n {self.stop_time():.6e}",
+            f"wrdata {self.name}.dat {vectors}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def servo_netlist(self, header, cells):
+        """Operating point with a DC servo in place of the SC CMFB's settled charge."""
+        lines = self.circuit(header, cells)
+        lines += [
+            "* the servo holds the control where the SC CMFB settles: ctl - vbp = out cm - vcmo",
+            "bservo xservo 0 v = (v(xcore.outp) + v(xcore.outn)) / 2 - v(xcore.vcm) + v(xcore.vbp)",
+            f"lservo xservo {CMFB_CONTROL} 1e9",
+            ".options klu",
+            ".control",
+            "op",
+            f"let cmfb_control = v({CMFB_CONTROL})",
+            "echo \"common mode control $&cmfb_control\"",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    # --------------------------------------------------------------------------
+    # Run and read back
+    # --------------------------------------------------------------------------
+
+    def run(self, setting, header=None):
+        workdir = Path(setting.workdir)
+        compile_controller(workdir)
+        record = workdir / "raw_record.txt"
+        if record.exists():
+            record.unlink()
+        header = header or setting.header
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        control = None
+        if self.settled and not self.supply_ramp:
+            log = run_ngspice(self.servo_netlist(header, setting.cells), workdir, f"{self.name}_op")
+            control = read_echo(log, "common mode control")
+        run_ngspice(self.netlist(header, setting.cells, control), workdir, self.name)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        waves = read_vectors(workdir / f"{self.name}.dat", self.vectors())
+        if not record.exists():
+            raise SimulationError(f"{self.name}: the controller wrote no record")
+        return MacroResult(self, waves, record.read_text(), cpu)
+
+
+def read_echo(log, label):
+    for line in log.splitlines():
+        if line.startswith(label):
+            try:
+                return float(line.split()[-1])
+            except ValueError:
+                break
+    raise SimulationError(f"the operating point printed no '{label}'")
+
+
+@dataclass
+class MacroResult:
+    run: MacroRun
+    waves: dict
+    record: str
+    cpu_seconds: float
+
+    def cpu_minutes_per_us(self):
+        return self.cpu_seconds / 60 / (self.run.stop_time() * 1e6)
+
+    def decisions(self):
+        """d1..d12 of each measured frame, from the controller's record."""
+        try:
+            words = parse_record(self.record)
+        except RecordError as error:
+            raise SimulationError(f"controller record: {error}") from None
+        if len(words) != self.run.frames:
+            raise SimulationError(f"controller record holds {len(words)} conversions, "
+                                  f"expected {self.run.frames}")
+        return words[self.run.warmup_frames:]
+
+    def differential(self, time):
+        wave = self.waves
+        return float(np.interp(time, wave["time"], wave["v(xcore.outp)"] - wave["v(xcore.outn)"]))
+
+    def residues(self, frame, before=0.0):
+        """Differential OTA output at the end of h0..h11 of a measured frame."""
+        return [self.differential(self.run.phase_end(frame, phase) - before) for phase in range(DECISIONS)]
+
+    def power(self):
+        """Mean power from supplies, references and bias over the measured frames."""
+        wave = self.waves
+        time = wave["time"]
+        begin = self.run.sample_time(self.run.warmup_frames) - 2 * PERIOD
+        end = self.run.sample_time(self.run.frames - 1) + 6 * PERIOD
+        window = (time >= begin) & (time <= end)
+        if np.count_nonzero(window) < 10:
+            raise SimulationError("too few points in the power window")
+        span = time[window][-1] - time[window][0]
+        levels = {"vdda_src": self.run.vdd, "vddd_src": self.run.vdd, "vrefp_src": VREFP, "vrefn_src": VREFN}
+        total = 0.0
+        for source, level in levels.items():
+            total += -level * np.trapezoid(wave[f"i({source})"][window], time[window]) / span
+        # the bias current source hangs off vdda_s, so vdda_src carries it
+        return total
