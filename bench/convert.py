@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, crossings, figure, from_signoff, standalone  # noqa: E402
-from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.macro import MacroRun, run_all  # noqa: E402
 from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct, word_from_gain  # noqa: E402
 from telcyc.residue import ResidueError, fit_paths  # noqa: E402
 
@@ -63,18 +63,24 @@ def main(argv):
     setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
     inputs = INPUTS[:options.inputs]
 
-    # Conversions at the corner
-    result = MacroRun(inputs, setting.vdd, name="convert").run(setting)
-    decisions = result.decisions()
+    # Conversions at the corner, two runs side by side, and the residue run for the words
+    half = (len(inputs) + 1) // 2
+    jobs = [(MacroRun(inputs[:half], setting.vdd, warmup_frames=0, name="convert_1"), setting, None)]
+    if inputs[half:]:
+        jobs.append((MacroRun(inputs[half:], setting.vdd, warmup_frames=0, name="convert_2"), setting, None))
+    at_test = setting.vdd == 1.8 and setting.temp == 27
+    if not at_test:
+        trim_setting = setting.at_test_condition()
+        jobs.append((MacroRun(TRIM_INPUTS, 1.8, warmup_frames=0, name="residue"), trim_setting, None))
+    results = run_all(jobs)
+    conversions = results[:len(jobs) - (0 if at_test else 1)]
+    decisions = [frame for result in conversions for frame in result.decisions()]
 
     # Weight words from residues at 1.8 V and 27 C of the same die
-    if setting.vdd == 1.8 and setting.temp == 27:
-        trim = result
-    else:
-        trim_setting = setting.at_test_condition()
-        trim = MacroRun(TRIM_INPUTS, 1.8, name="residue").run(trim_setting)
+    frames = [frame for result in (conversions if at_test else results[-1:])
+              for frame in residue_frames(result)]
     try:
-        fit_a, fit_b = fit_paths(residue_frames(trim))
+        fit_a, fit_b = fit_paths(frames)
     except ResidueError as error:
         raise SimulationError(f"residue run: {error}") from None
     word_a = word_from_gain(fit_a.gain)
@@ -90,17 +96,22 @@ def main(argv):
 
     scale = np.array(inputs) / LSB
     slope, intercept = np.polyfit(scale, np.array(codes) + 0.5, 1)
-    low, high = decision_delays(result, setting.vdd)
+    delays = [decision_delays(result, setting.vdd) for result in conversions]
+    low = min(pair[0] for pair in delays)
+    high = max(pair[1] for pair in delays)
+    power = sum(result.power() * len(result.run.inputs) for result in conversions) / len(inputs)
+    cpu = sum(result.cpu_seconds for result in results) / 60
+    simulated = sum(result.run.stop_time() for result in results) * 1e6
 
     figure("code_error_lsb", max(abs(error) for error in errors))
     figure("offset_lsb", intercept - 512)
     figure("gain_error_pct", (slope - 1) * 100)
-    figure("power_mw", result.power() * 1e3)
+    figure("power_mw", power * 1e3)
     figure("clk_to_dec_min_ns", low * 1e9)
     figure("clk_to_dec_max_ns", high * 1e9)
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
-    figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
+    figure("cpu_min_per_us", cpu / simulated, 3)
     return 0
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, crossings, figure, from_signoff, standalone  # noqa: E402
-from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.macro import MacroRun, run_all  # noqa: E402
 
 DUTY = 0.49
 LIMIT_AFTER_START = 55e-9
@@ -57,14 +57,16 @@ def main(argv):
     probes = ["xcore.conn_a", "xcore.conn_b", "xcore.top_a", "xcore.top_b"]
     inputs = [vin for vin, _ in CASES]
 
-    normal = MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_normal",
-                      extra_saves=probes).run(setting)
     stretch = {}
     for frame, (_, phase) in enumerate(CASES):
         stretch[(frame, phase)] = STRETCHED
         stretch[(frame, phase + 1)] = STRETCHED
-    slow = MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_stretched",
-                    stretch=stretch, extra_saves=probes).run(setting)
+    normal, slow = run_all([
+        (MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_normal", extra_saves=probes),
+         setting, None),
+        (MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_stretched", stretch=stretch,
+                  extra_saves=probes), setting, None),
+    ])
 
     errors = []
     windows = []

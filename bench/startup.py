@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, figure, from_signoff, standalone  # noqa: E402
+from telcyc.bench import ROOT, SimulationError, figure, from_signoff, standalone, subckt_devices  # noqa: E402
 from telcyc.macro import MacroRun  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
@@ -29,6 +29,32 @@ BOOST_BAND = 0.02
 # boost capacitor plates of the four bootstrapped switches
 BOOTSTRAPS = ["xcore.xstage.xboot_ap", "xcore.xstage.xboot_an", "xcore.xstage.xboot_bp", "xcore.xstage.xboot_bn"]
 BOOST_PLATES = ("top", "bot")
+
+# nets of the first switch's ports, in the order of its subcircuit line
+WATCHED = "xcore.xstage.xboot_ap"
+WATCHED_PORTS = ["vinp", "xcore.xstage.spa", "xcore.trk", "xcore.trkb", "vdda", "vssa"]
+
+
+def watched_devices():
+    """Drain, gate and source nets of every MOSFET in the watched bootstrapped switch."""
+    ports, devices = subckt_devices(ROOT / "spice" / "bootstrap_switch.spice", "bootstrap_switch")
+    if len(ports) != len(WATCHED_PORTS):
+        raise SimulationError("bootstrap_switch ports changed; update WATCHED_PORTS")
+    outer = dict(zip(ports, WATCHED_PORTS))
+
+    def net(node):
+        return outer.get(node, f"{WATCHED}.{node}")
+
+    return [(name, net(drain), net(gate), net(source)) for name, drain, gate, source in devices]
+
+
+def largest_device_voltage(waves, devices):
+    """Largest |VGS|, |VGD| or |VDS| of any device over the run (review R8)."""
+    largest = 0.0
+    for _, drain, gate, source in devices:
+        vd, vg, vs = (waves[f"v({node})"] for node in (drain, gate, source))
+        largest = max(largest, np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd)), np.max(np.abs(vd - vs)))
+    return float(largest)
 
 
 def settled_after(times, values, final, band):
@@ -50,8 +76,10 @@ def main(argv):
     vdd = setting.vdd
 
     plates = [f"{switch}.{plate}" for switch in BOOTSTRAPS for plate in BOOST_PLATES]
+    devices = watched_devices()
+    nets = sorted({node for device in devices for node in device[1:]} - set(plates) - {"xcore.trk", "vdda"})
     run = MacroRun([INPUT] * FRAMES, vdd, warmup_frames=0, supply_ramp=RAMP, name="startup",
-                   extra_saves=plates + ["xcore.trk"])
+                   extra_saves=plates + ["xcore.trk", "vdda"] + nets)
     result = run.run(setting)
     waves = result.waves
     time = waves["time"]
@@ -88,6 +116,7 @@ def main(argv):
         print(f"frame {frame}: code {code}, ideal {ideal_code(INPUT)} with nominal words")
 
     figure("ready_us", ready * 1e6)
+    figure("vmax_device_v", largest_device_voltage(waves, devices))
     figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
     return 0
 

@@ -148,3 +148,31 @@ def crossings(time, wave, level, rising=None):
         index = index[above[index + 1] == rising]
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def subckt_devices(path, name):
+    """Ports of a subcircuit and its MOSFETs as (instance, drain, gate, source)."""
+    ports = None
+    devices = []
+    lines = Path(path).read_text().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside = False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            ports = [word for word in words[2:] if "=" not in word]
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0] in "xX" and any("fet" in word for word in words):
+            devices.append((words[0], words[1], words[2], words[3]))
+    if ports is None:
+        raise SimulationError(f"{path} has no subcircuit {name}")
+    return ports, devices

@@ -3,7 +3,8 @@
 # ==============================================================================
 
 import resource
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -214,6 +215,7 @@ class MacroRun:
 
     def run(self, setting, header=None):
         workdir = Path(setting.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
         compile_controller(workdir)
         record = workdir / "raw_record.txt"
         if record.exists():
@@ -288,3 +290,22 @@ class MacroResult:
             total += -level * np.trapezoid(wave[f"i({source})"][window], time[window]) / span
         # the bias current source hangs off vdda_s, so vdda_src carries it
         return total
+
+
+def _run_one(job):
+    run, setting, header = job
+    return run.run(setting, header)
+
+
+def run_all(jobs):
+    """Run (MacroRun, Setting, header) jobs side by side, each in a folder named after its run.
+
+    Each job is one single-threaded ngspice process, so CPU time is counted per job.
+    """
+    staged = []
+    for run, setting, header in jobs:
+        staged.append((run, replace(setting, workdir=Path(setting.workdir) / run.name), header))
+    if len({job[0].name for job in staged}) != len(staged):
+        raise SimulationError("parallel macro runs need distinct names")
+    with ProcessPoolExecutor(max_workers=len(staged)) as pool:
+        return list(pool.map(_run_one, staged))

@@ -19,21 +19,36 @@ class ResidueError(ValueError):
 @dataclass
 class PathFit:
     gain: float
-    reference: float
-    offset: float
+    levels: dict
     rms: float
     points: int
 
+    @property
+    def offset(self):
+        """Residue offset at the middle decision, or the mean of the levels present."""
+        return self.levels.get(0, float(np.mean(list(self.levels.values()))))
+
+    @property
+    def reference(self):
+        """Reference as the half span of the +1 and -1 levels over G - 1, if both occur."""
+        if 1 not in self.levels or -1 not in self.levels:
+            return float("nan")
+        return (self.levels[-1] - self.levels[1]) / 2 / (self.gain - 1)
+
 
 def fit_path(pairs):
-    """Fit r_k = G r_k-1 - d_k K + c over (r_k-1, d_k, r_k) of one path."""
+    """Fit r_k = G r_k-1 + V(d_k) over (r_k-1, d_k, r_k) of one path.
+
+    Each decision value gets its own level V(d), because the three reference
+    connections of a stage inject unequal charge. G is the capacitor ratio that
+    the weight word carries; the levels are not corrected by the words.
+    """
     if len(pairs) < 4:
         raise ResidueError(f"{len(pairs)} residues are too few for a fit")
     previous, decision, residue = (np.array(column, dtype=float) for column in zip(*pairs))
 
-    # With a single decision value K folds into c, and G is still found
-    varied = len(set(decision)) > 1
-    columns = [previous, np.ones_like(previous)] + ([-decision] if varied else [])
+    values = sorted(set(int(value) for value in decision))
+    columns = [previous] + [(decision == value).astype(float) for value in values]
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix) < len(columns):
         raise ResidueError("residues do not span enough levels for a fit; add inputs")
@@ -43,20 +58,23 @@ def fit_path(pairs):
     if rms > FIT_LIMIT:
         raise ResidueError(f"residue fit leaves {rms * 1e3:.2f} mV rms; the record is not a clean stage")
 
-    gain, offset = float(solution[0]), float(solution[1])
-    reference = float(solution[2] / (gain - 1)) if varied else float("nan")
-    return PathFit(gain, reference, offset, rms, len(pairs))
+    levels = {value: float(level) for value, level in zip(values, solution[1:])}
+    return PathFit(float(solution[0]), levels, rms, len(pairs))
 
 
 def path_pairs(frames):
-    """Split (residues r0..r11, decisions d1..d12) frames into path A and path B triples."""
+    """Split (residues r0..r11, decisions d1..d12) frames into path A and path B triples.
+
+    r1 is left out: path B forms it from its own input sample, while r0 is path A's
+    copy of the input, and the two differ by the paths' sampling offsets.
+    """
     path_a = []
     path_b = []
     for residues, decisions in frames:
         if len(residues) != DECISIONS:
             raise ResidueError(f"a frame holds {len(residues)} residues, expected {DECISIONS}")
         check_decisions(decisions)
-        for stage in range(1, DECISIONS):
+        for stage in range(2, DECISIONS):
             triple = (residues[stage - 1], decisions[stage - 1], residues[stage])
             (path_b if stage % 2 else path_a).append(triple)
     return path_a, path_b

@@ -10,19 +10,24 @@ from telcyc.residue import ResidueError, fit_paths
 VREF = 0.6
 
 
-def stage_frame(vin, gain_a, gain_b, offset_a=0.0, offset_b=0.0, noise=0.0, seed=1):
-    """Residues r0..r11 and decisions d1..d12 of a stage with known paths."""
+def stage_frame(vin, gain_a, gain_b, offset_a=0.0, offset_b=0.0, noise=0.0, seed=1, skew=None,
+                hold_offset=0.0):
+    """Residues r0..r11 and decisions d1..d12 of a stage with known paths.
+
+    r0 is path A's held copy of the input, off by hold_offset; path B amplifies its own.
+    """
     generator = np.random.default_rng(seed)
-    residues = [vin]
+    residues = [vin + hold_offset]
     decisions = []
     for stage in range(1, 13):
-        level = residues[-1]
-        decision = 1 if level > VREF / 4 else -1 if level < -VREF / 4 else 0
+        decision = 1 if residues[-1] > VREF / 4 else -1 if residues[-1] < -VREF / 4 else 0
         decisions.append(decision)
         if stage == 12:
             break
+        level = residues[-1] if stage > 1 else vin
         gain, offset = (gain_b, offset_b) if stage % 2 else (gain_a, offset_a)
         residue = gain * level - decision * (gain - 1) * VREF + offset + noise * generator.normal()
+        residue += (skew or {}).get(decision, 0.0)
         residues.append(residue)
     return residues, decisions
 
@@ -39,6 +44,24 @@ def test_fit_recovers_each_path(gain_a, gain_b):
     assert fit_a.offset == pytest.approx(1e-3, abs=1e-9)
     assert fit_b.offset == pytest.approx(-2e-3, abs=1e-9)
     assert fit_a.reference == pytest.approx(VREF, rel=1e-9)
+
+
+def test_unequal_reference_levels_keep_the_gain():
+    # charge injection that differs by decision: +1.5 mV at d = +1, -0.7 mV at d = 0
+    skew = {1: 1.5e-3, 0: -0.7e-3}
+    frames = [stage_frame(vin, 2.004, 1.996, skew=skew) for vin in INPUTS]
+    fit_a, fit_b = fit_paths(frames)
+    assert fit_a.gain == pytest.approx(2.004, abs=1e-9)
+    assert fit_b.gain == pytest.approx(1.996, abs=1e-9)
+    assert fit_a.levels[0] == pytest.approx(-0.7e-3, abs=1e-9)
+    assert fit_a.rms < 1e-9
+
+
+def test_path_b_first_residue_is_not_fitted_on_path_a_hold():
+    frames = [stage_frame(vin, 2.002, 1.997, hold_offset=3e-3) for vin in INPUTS]
+    fit_a, fit_b = fit_paths(frames)
+    assert fit_b.gain == pytest.approx(1.997, abs=1e-9)
+    assert fit_b.rms < 1e-9
 
 
 def test_fit_with_noise_within_budget():
