@@ -76,7 +76,9 @@ names a row not yet built refers to the pending list.
        can meet.
      - Minor
      - VGS, VGD and VDS of every device at most 1.98 V.
-     - The bootstrap bench prints vmax_device_v at each corner.
+     - The startup bench prints vmax_device_v of a bootstrapped switch in the macro, from
+       the supply ramp through four frames, and the project's row bootstrap_voltage holds
+       it to 1.98 V. It is missed at ff_hot (2.06 V) and stands on the pending list.
    * - R9
      - With 160 uA of tail and 1.71 pF of load the slew rate was 94 V/us at the cap-high
        corners.
