@@ -8,7 +8,6 @@ Run by signoff as a command bench, or by hand:
     python3 bench/convert.py --corner tt [--inputs 4] [--workdir build/convert]
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, crossings, figure, from_signoff, standalone  # noqa: E402
+from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
 from telcyc.macro import MacroRun, run_all  # noqa: E402
 from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct, word_from_gain  # noqa: E402
 from telcyc.residue import ResidueError, fit_paths  # noqa: E402
@@ -31,17 +30,12 @@ INPUTS = [-0.5512, -0.4087, -0.2641, -0.1194, 0.0317, 0.1762, 0.3309, 0.5236]
 TRIM_INPUTS = [-0.4087, 0.0317, 0.3309]
 
 
-def residue_frames(result):
-    decisions = result.decisions()
-    return [(result.residues(frame), decisions[frame]) for frame in range(len(decisions))]
-
-
 def decision_delays(result, vdd):
     """Clock edge to dec_hi/dec_lo crossing at half supply, over the measured frames."""
     waves = result.waves
     time_axis = waves["time"]
     clock = crossings(time_axis, waves["v(clk)"], vdd / 2)
-    begin = result.run.sample_time(result.run.warmup_frames)
+    begin = result.run.sample_time(0)
     delays = []
     for pin in ("v(dec_hi)", "v(dec_lo)"):
         for moment in crossings(time_axis, waves[pin], vdd / 2):
@@ -54,31 +48,29 @@ def decision_delays(result, vdd):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser = bench_parser(__doc__, "convert")
     parser.add_argument("--inputs", type=int, default=len(INPUTS), help="how many of the inputs")
-    parser.add_argument("--workdir", default="build/convert")
     options = parser.parse_args(argv)
 
-    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    setting = bench_setting(options)
     inputs = INPUTS[:options.inputs]
 
     # Conversions at the corner, two runs side by side, and the residue run for the words
     half = (len(inputs) + 1) // 2
-    jobs = [(MacroRun(inputs[:half], setting.vdd, warmup_frames=0, name="convert_1"), setting, None)]
+    jobs = [(MacroRun(inputs[:half], setting.vdd, name="convert_1"), setting)]
     if inputs[half:]:
-        jobs.append((MacroRun(inputs[half:], setting.vdd, warmup_frames=0, name="convert_2"), setting, None))
+        jobs.append((MacroRun(inputs[half:], setting.vdd, name="convert_2"), setting))
     at_test = setting.vdd == 1.8 and setting.temp == 27
     if not at_test:
         trim_setting = setting.at_test_condition()
-        jobs.append((MacroRun(TRIM_INPUTS, 1.8, warmup_frames=0, name="residue"), trim_setting, None))
+        jobs.append((MacroRun(TRIM_INPUTS, 1.8, name="residue"), trim_setting))
     results = run_all(jobs)
     conversions = results[:len(jobs) - (0 if at_test else 1)]
     decisions = [frame for result in conversions for frame in result.decisions()]
 
     # Weight words from residues at 1.8 V and 27 C of the same die
     frames = [frame for result in (conversions if at_test else results[-1:])
-              for frame in residue_frames(result)]
+              for frame in result.residue_frames()]
     try:
         fit_a, fit_b = fit_paths(frames)
     except ResidueError as error:
@@ -116,8 +108,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SimulationError as error:
-        print(f"convert failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("convert", main)

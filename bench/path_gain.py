@@ -7,13 +7,12 @@
     python3 bench/path_gain.py --corner tt
 """
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, figure, from_signoff, standalone  # noqa: E402
+from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
 from telcyc.macro import MacroRun  # noqa: E402
 from telcyc.residue import ResidueError, fit_paths  # noqa: E402
 
@@ -22,17 +21,13 @@ INPUTS = [-0.3093, 0.2217]
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--workdir", default="build/path_gain")
+    parser = bench_parser(__doc__, "path_gain")
     options = parser.parse_args(argv)
-    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    setting = bench_setting(options)
 
-    result = MacroRun(INPUTS, setting.vdd, warmup_frames=0, name="path_gain").run(setting)
-    decisions = result.decisions()
-    frames = [(result.residues(frame), decisions[frame]) for frame in range(len(INPUTS))]
+    result = MacroRun(INPUTS, setting.vdd, name="path_gain").run(setting)
     try:
-        fit_a, fit_b = fit_paths(frames)
+        fit_a, fit_b = fit_paths(result.residue_frames())
     except ResidueError as error:
         raise SimulationError(str(error)) from None
 
@@ -47,8 +42,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SimulationError as error:
-        print(f"path_gain failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("path_gain", main)

@@ -9,13 +9,12 @@ amplify phase starts if that is earlier, and compared with a run whose phase is 
     python3 bench/settling.py --corner tt
 """
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, crossings, figure, from_signoff, standalone  # noqa: E402
+from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
 from telcyc.macro import MacroRun, run_all  # noqa: E402
 
 DUTY = 0.49
@@ -48,11 +47,9 @@ def measure_times(result, frame, phase, vdd):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--workdir", default="build/settling")
+    parser = bench_parser(__doc__, "settling")
     options = parser.parse_args(argv)
-    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    setting = bench_setting(options)
     vdd = setting.vdd
     probes = ["xcore.conn_a", "xcore.conn_b", "xcore.top_a", "xcore.top_b"]
     inputs = [vin for vin, _ in CASES]
@@ -62,10 +59,10 @@ def main(argv):
         stretch[(frame, phase)] = STRETCHED
         stretch[(frame, phase + 1)] = STRETCHED
     normal, slow = run_all([
-        (MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_normal", extra_saves=probes),
-         setting, None),
-        (MacroRun(inputs, vdd, duty=DUTY, warmup_frames=0, name="settling_stretched", stretch=stretch,
-                  extra_saves=probes), setting, None),
+        (MacroRun(inputs, vdd, duty=DUTY, name="settling_normal", extra_saves=probes),
+         setting),
+        (MacroRun(inputs, vdd, duty=DUTY, name="settling_stretched", stretch=stretch,
+                  extra_saves=probes), setting),
     ])
 
     errors = []
@@ -98,8 +95,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SimulationError as error:
-        print(f"settling failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("settling", main)

@@ -8,7 +8,6 @@ bootstrap capacitors, with the controller running frames from reset.
     python3 bench/startup.py --corner tt
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,7 +15,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import ROOT, SimulationError, figure, from_signoff, standalone, subckt_devices  # noqa: E402
+from telcyc.bench import (  # noqa: E402
+    ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices,
+)
 from telcyc.macro import MacroRun  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
@@ -68,17 +69,15 @@ def settled_after(times, values, final, band):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--workdir", default="build/startup")
+    parser = bench_parser(__doc__, "startup")
     options = parser.parse_args(argv)
-    setting = standalone(options.corner, options.workdir) if options.corner else from_signoff()
+    setting = bench_setting(options)
     vdd = setting.vdd
 
     plates = [f"{switch}.{plate}" for switch in BOOTSTRAPS for plate in BOOST_PLATES]
     devices = watched_devices()
     nets = sorted({node for device in devices for node in device[1:]} - set(plates) - {"xcore.trk", "vdda"})
-    run = MacroRun([INPUT] * FRAMES, vdd, warmup_frames=0, supply_ramp=RAMP, name="startup",
+    run = MacroRun([INPUT] * FRAMES, vdd, supply_ramp=RAMP, name="startup",
                    extra_saves=plates + ["xcore.trk", "vdda"] + nets)
     result = run.run(setting)
     waves = result.waves
@@ -122,8 +121,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SimulationError as error:
-        print(f"startup failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("startup", main)

@@ -2,9 +2,11 @@
 # bench.py: ngspice runs for the command benches
 # ==============================================================================
 
+import argparse
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -176,3 +178,28 @@ def subckt_devices(path, name):
     if ports is None:
         raise SimulationError(f"{path} has no subcircuit {name}")
     return ports, devices
+
+
+# ------------------------------------------------------------------------------
+# Command bench entry
+# ------------------------------------------------------------------------------
+
+def bench_parser(description, name):
+    """Arguments every command bench takes; run by hand with --corner, else by signoff."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--workdir", default=f"build/{name}")
+    return parser
+
+
+def bench_setting(options):
+    return standalone(options.corner, options.workdir) if options.corner else from_signoff()
+
+
+def run_bench(name, main):
+    """Exit non-zero with the reason when a simulation of the bench fails."""
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SimulationError as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

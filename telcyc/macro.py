@@ -40,12 +40,10 @@ class MacroRun:
     inputs: list
     vdd: float
     duty: float = 0.5
-    warmup_frames: int = 1
     name: str = "macro"
     stretch: dict = field(default_factory=dict)
     supply_ramp: float = 0.0
     extra_saves: list = field(default_factory=list)
-    settled: bool = True
 
     # --------------------------------------------------------------------------
     # Clock schedule
@@ -53,12 +51,12 @@ class MacroRun:
 
     @property
     def frames(self):
-        return self.warmup_frames + len(self.inputs)
+        return len(self.inputs)
 
     def half_period(self, index):
         """Length of half period index; stretch maps (frame, k) of h_k to a length."""
         for (frame, phase), length in self.stretch.items():
-            if index == self.sample_edge(frame + self.warmup_frames) + phase:
+            if index == self.sample_edge(frame) + phase:
                 return length
         return self.duty * PERIOD if index % 2 == 0 else (1 - self.duty) * PERIOD
 
@@ -72,7 +70,7 @@ class MacroRun:
         return FIRST_SAMPLE_EDGE + FRAME_EDGES * frame
 
     def edge_count(self):
-        # the last frame's decisions come out at the end of h12 of the frame after it
+        # the last frame's decisions come out as its h12 ends, 13 edges after its sample
         return self.sample_edge(self.frames - 1) + 14
 
     def edge_time(self, index):
@@ -82,14 +80,11 @@ class MacroRun:
         return self.edge_time(self.sample_edge(frame))
 
     def phase_end(self, frame, phase):
-        """End of h_phase of measured frame (counted after the warm-up frames)."""
-        return self.edge_time(self.sample_edge(frame + self.warmup_frames) + phase + 1)
+        """End of h_phase of a frame."""
+        return self.edge_time(self.sample_edge(frame) + phase + 1)
 
     def stop_time(self):
         return self.edges(self.edge_count())[-1] + 5e-9
-
-    def input_levels(self):
-        return [self.inputs[0]] * self.warmup_frames + list(self.inputs)
 
     # --------------------------------------------------------------------------
     # Netlist
@@ -107,7 +102,7 @@ class MacroRun:
     def input_sources(self):
         sources = []
         for name, sign in (("vinp", 1), ("vinn", -1)):
-            values = [VCM + sign * vin / 2 for vin in self.input_levels()]
+            values = [VCM + sign * vin / 2 for vin in self.inputs]
             points = [f"0 {values[0]:.6f}"]
             for frame in range(1, len(values)):
                 change = self.sample_time(frame - 1) + 100e-9
@@ -213,17 +208,18 @@ class MacroRun:
     # Run and read back
     # --------------------------------------------------------------------------
 
-    def run(self, setting, header=None):
+    def run(self, setting):
         workdir = Path(setting.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         compile_controller(workdir)
         record = workdir / "raw_record.txt"
         if record.exists():
             record.unlink()
-        header = header or setting.header
+        header = setting.header
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         control = None
-        if self.settled and not self.supply_ramp:
+        # a run from a supply ramp starts from nothing; every other one from a settled CMFB
+        if not self.supply_ramp:
             log = run_ngspice(self.servo_netlist(header, setting.cells), workdir, f"{self.name}_op")
             control = read_echo(log, "common mode control")
         run_ngspice(self.netlist(header, setting.cells, control), workdir, self.name)
@@ -256,7 +252,7 @@ class MacroResult:
         return self.cpu_seconds / 60 / (self.run.stop_time() * 1e6)
 
     def decisions(self):
-        """d1..d12 of each measured frame, from the controller's record."""
+        """d1..d12 of each frame, from the controller's record."""
         try:
             words = parse_record(self.record)
         except RecordError as error:
@@ -264,21 +260,26 @@ class MacroResult:
         if len(words) != self.run.frames:
             raise SimulationError(f"controller record holds {len(words)} conversions, "
                                   f"expected {self.run.frames}")
-        return words[self.run.warmup_frames:]
+        return words
 
     def differential(self, time):
         wave = self.waves
         return float(np.interp(time, wave["time"], wave["v(xcore.outp)"] - wave["v(xcore.outn)"]))
 
-    def residues(self, frame, before=0.0):
-        """Differential OTA output at the end of h0..h11 of a measured frame."""
-        return [self.differential(self.run.phase_end(frame, phase) - before) for phase in range(DECISIONS)]
+    def residues(self, frame):
+        """Differential OTA output at the end of h0..h11 of a frame."""
+        return [self.differential(self.run.phase_end(frame, phase)) for phase in range(DECISIONS)]
+
+    def residue_frames(self):
+        """(residues r0..r11, decisions d1..d12) of every frame, for the path gain fit."""
+        decisions = self.decisions()
+        return [(self.residues(frame), decisions[frame]) for frame in range(len(decisions))]
 
     def power(self):
-        """Mean power from supplies, references and bias over the measured frames."""
+        """Mean power from supplies, references and bias over the frames."""
         wave = self.waves
         time = wave["time"]
-        begin = self.run.sample_time(self.run.warmup_frames) - 2 * PERIOD
+        begin = self.run.sample_time(0) - 2 * PERIOD
         end = self.run.sample_time(self.run.frames - 1) + 6 * PERIOD
         window = (time >= begin) & (time <= end)
         if np.count_nonzero(window) < 10:
@@ -293,18 +294,18 @@ class MacroResult:
 
 
 def _run_one(job):
-    run, setting, header = job
-    return run.run(setting, header)
+    run, setting = job
+    return run.run(setting)
 
 
 def run_all(jobs):
-    """Run (MacroRun, Setting, header) jobs side by side, each in a folder named after its run.
+    """Run (MacroRun, Setting) jobs side by side, each in a folder named after its run.
 
     Each job is one single-threaded ngspice process, so CPU time is counted per job.
     """
     staged = []
-    for run, setting, header in jobs:
-        staged.append((run, replace(setting, workdir=Path(setting.workdir) / run.name), header))
+    for run, setting in jobs:
+        staged.append((run, replace(setting, workdir=Path(setting.workdir) / run.name)))
     if len({job[0].name for job in staged}) != len(staged):
         raise SimulationError("parallel macro runs need distinct names")
     with ProcessPoolExecutor(max_workers=len(staged)) as pool:
