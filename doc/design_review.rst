@@ -117,5 +117,6 @@ it stands.
      - Serious
      - Frames run continuously after reset. start is read at the beginning of h12 and marks
        the sample closed at the end of h15; valid pulses only for marked frames.
-     - The startup bench runs frames from reset. The controller bench with a long idle is
-       pending.
+     - The project's row sequencer: its testbench holds start low for several frames and
+       raises it just before and just after h12 begins. The planted fault
+       start_read_late must fail it.

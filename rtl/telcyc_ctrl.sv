@@ -20,9 +20,9 @@ module telcyc_ctrl (
 );
 
     // Clock cycle c of the frame holds half periods h(2c) (high) and h(2c+1) (low).
-    localparam logic [2:0] LAST_RUN   = 3'd5;
+    // Cycle 6 holds h12: start is read as it begins and d12 is captured as it ends.
+    localparam logic [2:0] LAST_RUN    = 3'd5;
     localparam logic [2:0] FIRST_TRACK = 3'd6;
-    localparam logic [2:0] MARK_CYCLE = 3'd6;
 
     logic [2:0]  cycle;
     logic [2:0]  cycle_next;
@@ -55,7 +55,7 @@ module telcyc_ctrl (
                 odd_bits[11 - 2 * cycle -: 2] <= {dec_hi, dec_lo};
 
             // start is read as tracking begins; the sample closes at the end of h15
-            if (cycle_next == MARK_CYCLE)
+            if (cycle_next == FIRST_TRACK)
                 wanted <= start;
             if (cycle_next == 3'd0)
                 converting <= wanted;
@@ -80,11 +80,11 @@ module telcyc_ctrl (
             track1 <= (cycle_next >= FIRST_TRACK);
 
             // d2, d4 .. d12 end with h2, h4 .. h12
-            if (cycle != 3'd0 && cycle <= MARK_CYCLE)
+            if (cycle != 3'd0 && cycle <= FIRST_TRACK)
                 even_bits[13 - 2 * cycle -: 2] <= {dec_hi, dec_lo};
 
             valid <= 1'b0;
-            if (cycle == MARK_CYCLE) begin
+            if (cycle == FIRST_TRACK) begin
                 raw   <= interleave(odd_bits, {even_bits[11:2], dec_hi, dec_lo});
                 valid <= converting;
             end

@@ -3,18 +3,15 @@
 # ==============================================================================
 
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_sequencer_bench_passes(tmp_path):
-    image = tmp_path / "telcyc_ctrl_tb.vvp"
-    sources = [ROOT / "tb" / "telcyc_ctrl_tb.sv", ROOT / "rtl" / "telcyc_ctrl.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
-                   check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", str(image)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "sequencer.py"), "--workdir", str(tmp_path)],
+                            capture_output=True, text=True, timeout=300)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    assert "FAIL" not in output, output
-    assert "PASS" in output.split(), output
+    assert "failures = 0" in output.splitlines(), output

@@ -92,8 +92,14 @@ in the table below.
 | clock edge to dec_hi/dec_lo, minimum and maximum (ns) | 3.55, 3.63 | 5.06, 5.22 | 5.13, 5.26 | 2.88, 2.95 |
 | path gains A and B from residues at 1.8 V, 27 C | 2.00034, 2.00039 | 2.00016, 2.00045 | 2.00016, 2.00045 | 1.99969, 1.99965 |
 
-The rows of the real-number model, the trim, the controller's bench and flow are not built
-yet and stand in signoff/pending, so the sign-off ends in SIGNOFF OPEN.
+The project's row sequencer runs the controller's self-checking testbench in Icarus, with
+start held low for several frames and then raised just before and just after h12 begins; it
+counts no failure. Two planted faults are run at every sign-off. The NMOS gain-boost
+amplifiers left unconnected must fail ota_gain (57.6 dB at tt), and start read one clock
+late must fail the sequencer row.
+
+The rows of the real-number model, the trim, the controller's bench with the model and its
+flow are not built yet and stand in signoff/pending, so the sign-off ends in SIGNOFF OPEN.
 
 A whole-macro transient cost 1.82 to 1.90 CPU minutes per simulated microsecond in the same
 run (convert at each corner, with all 8 cores loaded), against a budget of 2. The whole of
