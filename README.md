@@ -56,9 +56,8 @@ one clock with raw[23:0] (d1 in raw[23:22], each decision as {hi, lo}) only for 
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0cd3cf4
-(2026-12-20, 8 cores), which the later commits leave unchanged in circuits and benches. All of
-them are schematic figures: every block is simulated from its SPICE netlist with estimated
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1c8eec7
+(2026-12-20, 8 cores), the run that ended in SIGNOFF OPEN. All of them are schematic figures: every block is simulated from its SPICE netlist with estimated
 wire loads, and no layout has been extracted yet. A row marked extracted in the specification
 (loop phase margin, residue settling, path gain mismatch) is therefore met on the schematic
 only, and stays to be shown on the extracted capacitor array.
@@ -95,15 +94,16 @@ in the table below.
 The project's row sequencer runs the controller's self-checking testbench in Icarus, with
 start held low for several frames and then raised just before and just after h12 begins; it
 counts no failure. Two planted faults are run at every sign-off. The NMOS gain-boost
-amplifiers left unconnected must fail ota_gain (57.6 dB at tt), and start read one clock
+amplifiers left unconnected must fail ota_gain, and start read one clock
 late must fail the sequencer row.
 
 The rows of the real-number model, the trim, the controller's bench with the model and its
 flow are not built yet and stand in signoff/pending, so the sign-off ends in SIGNOFF OPEN.
 
-A whole-macro transient cost 1.82 to 1.90 CPU minutes per simulated microsecond in the same
-run (convert at each corner, with all 8 cores loaded), against a budget of 2. The whole of
-`.ci/run` took 32 minutes of wall time on 8 cores, of which the sign-off took 31.
+A whole-macro transient cost 1.85 to 1.96 CPU minutes per simulated microsecond in the same
+run (convert at each corner, with all 8 cores loaded and each conversion split over two
+ngspice processes), against a budget of 2, so the margin is thin. The whole of `.ci/run` took
+34 minutes of wall time on 8 cores, of which the sign-off took 33.
 
 ## 4. Commands
 
