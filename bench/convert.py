@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, run_all  # noqa: E402
+from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
 from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct, word_from_gain  # noqa: E402
 from telcyc.residue import ResidueError, fit_paths  # noqa: E402
 
@@ -92,8 +92,6 @@ def main(argv):
     low = min(pair[0] for pair in delays)
     high = max(pair[1] for pair in delays)
     power = sum(result.power() * len(result.run.inputs) for result in conversions) / len(inputs)
-    cpu = sum(result.cpu_seconds for result in results) / 60
-    simulated = sum(result.run.stop_time() for result in results) * 1e6
 
     figure("code_error_lsb", max(abs(error) for error in errors))
     figure("offset_lsb", intercept - 512)
@@ -103,7 +101,7 @@ def main(argv):
     figure("clk_to_dec_max_ns", high * 1e9)
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
-    figure("cpu_min_per_us", cpu / simulated, 3)
+    figure("cpu_min_per_us", cpu_minutes_per_us(results), 3)
     return 0
 
 

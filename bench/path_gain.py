@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.macro import MacroRun, cpu_minutes_per_us  # noqa: E402
 from telcyc.residue import ResidueError, fit_paths  # noqa: E402
 
 # Residues of these two inputs cover both decisions and both halves of the range in each path
@@ -37,7 +37,7 @@ def main(argv):
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
     figure("mismatch_pct", (fit_a.gain - fit_b.gain) / mean * 100)
-    figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
+    figure("cpu_min_per_us", cpu_minutes_per_us([result]), 3)
     return 0
 
 

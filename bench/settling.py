@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, run_all  # noqa: E402
+from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
 
 DUTY = 0.49
 LIMIT_AFTER_START = 55e-9
@@ -89,8 +89,7 @@ def main(argv):
 
     figure("error_mv", max(errors) * 1e3)
     figure("window_ns", min(windows) * 1e9)
-    figure("cpu_min_per_us", (normal.cpu_seconds + slow.cpu_seconds) / 60
-           / ((normal.run.stop_time() + slow.run.stop_time()) * 1e6), 3)
+    figure("cpu_min_per_us", cpu_minutes_per_us([normal, slow]), 3)
     return 0
 
 

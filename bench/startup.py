@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from telcyc.bench import (  # noqa: E402
     ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices,
 )
-from telcyc.macro import MacroRun  # noqa: E402
+from telcyc.macro import MacroRun, cpu_minutes_per_us  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
 RAMP = 1e-6
@@ -116,7 +116,7 @@ def main(argv):
 
     figure("ready_us", ready * 1e6)
     figure("vmax_device_v", largest_device_voltage(waves, devices))
-    figure("cpu_min_per_us", result.cpu_minutes_per_us(), 3)
+    figure("cpu_min_per_us", cpu_minutes_per_us([result]), 3)
     return 0
 
 

@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -32,12 +32,10 @@ class Setting:
     header: str
     cells: str
     workdir: Path
-    seed: str
 
     def at_test_condition(self):
         """The same die at the trim condition, 1.8 V and 27 C."""
-        return Setting(self.corner, 1.8, 27.0, retarget(self.header, 1.8, 27.0),
-                       self.cells, self.workdir, self.seed)
+        return replace(self, vdd=1.8, temp=27.0, header=retarget(self.header, 1.8, 27.0))
 
 
 def retarget(header, vdd, temp):
@@ -62,7 +60,6 @@ def from_signoff():
         header=Path(os.environ["SIGNOFF_HEADER"]).read_text(),
         cells=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
         workdir=Path(os.environ["SIGNOFF_DIR"]),
-        seed=os.environ.get("SIGNOFF_SEED", ""),
     )
 
 
@@ -72,7 +69,7 @@ def standalone(corner_name, workdir):
     cells = "\n".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    return Setting(corner_name, corner.vdd, corner.temp, kit_header(corner), cells, workdir, "")
+    return Setting(corner_name, corner.vdd, corner.temp, kit_header(corner), cells, workdir)
 
 
 def levels():

@@ -248,9 +248,6 @@ class MacroResult:
     record: str
     cpu_seconds: float
 
-    def cpu_minutes_per_us(self):
-        return self.cpu_seconds / 60 / (self.run.stop_time() * 1e6)
-
     def decisions(self):
         """d1..d12 of each frame, from the controller's record."""
         try:
@@ -285,12 +282,19 @@ class MacroResult:
         if np.count_nonzero(window) < 10:
             raise SimulationError("too few points in the power window")
         span = time[window][-1] - time[window][0]
-        levels = {"vdda_src": self.run.vdd, "vddd_src": self.run.vdd, "vrefp_src": VREFP, "vrefn_src": VREFN}
+        sources = {"vdda_src": self.run.vdd, "vddd_src": self.run.vdd, "vrefp_src": VREFP, "vrefn_src": VREFN}
         total = 0.0
-        for source, level in levels.items():
+        for source, level in sources.items():
             total += -level * np.trapezoid(wave[f"i({source})"][window], time[window]) / span
         # the bias current source hangs off vdda_s, so vdda_src carries it
         return total
+
+
+def cpu_minutes_per_us(results):
+    """CPU minutes of ngspice for each simulated microsecond, over one or more runs."""
+    seconds = sum(result.cpu_seconds for result in results)
+    simulated = sum(result.run.stop_time() for result in results)
+    return seconds / 60 / (simulated * 1e6)
 
 
 def _run_one(job):

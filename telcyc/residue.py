@@ -21,7 +21,6 @@ class PathFit:
     gain: float
     levels: dict
     rms: float
-    points: int
 
     @property
     def offset(self):
@@ -59,7 +58,7 @@ def fit_path(pairs):
         raise ResidueError(f"residue fit leaves {rms * 1e3:.2f} mV rms; the record is not a clean stage")
 
     levels = {value: float(level) for value, level in zip(values, solution[1:])}
-    return PathFit(float(solution[0]), levels, rms, len(pairs))
+    return PathFit(float(solution[0]), levels, rms)
 
 
 def path_pairs(frames):
