@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from telcyc.corners import ROOT, kit_header, load_corners
+from telcyc.measure import MeasurementError
+from telcyc.residue import ResidueError
 
 LEVELS = ["ota", "stage", "telcyc_core"]
 LEAVES = ["bias", "ota_core", "boost_amp_n", "boost_amp_p", "cmfb", "comparator", "ref_ladder",
@@ -127,6 +129,8 @@ def read_vectors(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: a value is not a number")
     vectors = {"time": data[:, 0]}
     for index, name in enumerate(names):
         vectors[name] = data[:, 2 * index + 1]
@@ -137,16 +141,6 @@ def figure(name, value, digits=5):
     if not np.isfinite(value):
         raise SimulationError(f"figure {name} is not a number")
     print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def crossings(time, wave, level, rising=None):
-    """Times where a wave crosses a level, linearly interpolated."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if rising is not None:
-        index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def subckt_devices(path, name):
@@ -194,9 +188,9 @@ def bench_setting(options):
 
 
 def run_bench(name, main):
-    """Exit non-zero with the reason when a simulation of the bench fails."""
+    """Exit non-zero with the reason when a simulation or a measurement of the bench fails."""
     try:
         sys.exit(main(sys.argv[1:]))
-    except SimulationError as error:
+    except (SimulationError, MeasurementError, ResidueError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)

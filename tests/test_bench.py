@@ -1,0 +1,29 @@
+# ==============================================================================
+# test_bench.py: netlist reading and corner headers of the benches
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from telcyc.bench import SimulationError, retarget, subckt_devices
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_subckt_devices_reads_ports_and_continued_lines():
+    ports, devices = subckt_devices(CASES / "switch_pair.spice", "switch_pair")
+    assert ports == ["in", "out", "on", "vdd", "vss"]
+    assert devices == [("xn", "in", "on", "out"), ("xp", "out", "onb", "in")]
+
+
+def test_subckt_devices_refuses_a_missing_subcircuit():
+    with pytest.raises(SimulationError):
+        subckt_devices(CASES / "switch_pair.spice", "nowhere")
+
+
+def test_retarget_moves_supply_and_temperature():
+    header = ".lib x\n.temp -40\n.param vdd=1.62\n"
+    assert retarget(header, 1.8, 27.0) == ".lib x\n.temp 27\n.param vdd=1.8\n"
+    with pytest.raises(SimulationError):
+        retarget(".temp 27\n", 1.8, 27.0)
