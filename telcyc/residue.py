@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from telcyc.reconstruct import DECISIONS, check_decisions
+from telcyc.reconstruct import CODE_BITS, DECISIONS, check_decisions
 
 # The residue fit may leave this much unexplained before the record is refused
 FIT_LIMIT = 2e-3
@@ -45,6 +45,8 @@ def fit_path(pairs):
     if len(pairs) < 4:
         raise ResidueError(f"{len(pairs)} residues are too few for a fit")
     previous, decision, residue = (np.array(column, dtype=float) for column in zip(*pairs))
+    if not (np.all(np.isfinite(previous)) and np.all(np.isfinite(residue))):
+        raise ResidueError("a residue is not a number")
 
     values = sorted(set(int(value) for value in decision))
     columns = [previous] + [(decision == value).astype(float) for value in values]
@@ -82,3 +84,35 @@ def path_pairs(frames):
 def fit_paths(frames):
     path_a, path_b = path_pairs(frames)
     return fit_path(path_a), fit_path(path_b)
+
+
+# ------------------------------------------------------------------------------
+# Levels against the reconstruction
+# ------------------------------------------------------------------------------
+
+def level_errors(fit, vref):
+    """Each fitted level's distance from the d (1 - G) Vref that the reconstruction assumes."""
+    return {value: level + value * (fit.gain - 1) * vref for value, level in fit.levels.items()}
+
+
+def input_referred_lsb(error, gains_before, vref, bits=CODE_BITS):
+    """A residue error as seen at the input, in LSB, behind the gains of earlier residues."""
+    return error / float(np.prod(gains_before)) / (2 * vref / (1 << bits))
+
+
+def first_residue_errors(frames, fit_b):
+    """r1 against path B's fit applied to r0, path A's held copy of the input.
+
+    r1 comes from path B's own sample, so this is the difference between the two paths'
+    input samples, times G.
+    """
+    errors = []
+    for residues, decisions in frames:
+        if decisions[0] not in fit_b.levels:
+            raise ResidueError(f"path B has no fitted level for d1 = {decisions[0]}")
+        predicted = fit_b.gain * residues[0] + fit_b.levels[decisions[0]]
+        errors.append(residues[1] - predicted)
+    errors = np.array(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ResidueError("no finite first residue to compare")
+    return errors

@@ -79,9 +79,22 @@ def test_unequal_paths_need_their_own_words():
     assert np.max(np.abs(swapped - 1)) > 0.5
 
 
-def test_swapped_paths_mirror_the_words():
+@pytest.mark.parametrize("gain, word", [(2.0, 0x8000), (1.994, 32867), (2.006, 32670)])
+def test_word_from_gain_known_answers(gain, word):
+    assert word_from_gain(gain) == word
+    assert word == round(65536 / gain)
+
+
+def test_swapped_paths_need_swapped_words():
+    word_high, word_low = word_from_gain(2.01), word_from_gain(1.99)
+    wrong = 0
     for vin in np.linspace(-0.55, 0.55, 41):
-        assert convert(vin, 2.01, 1.99) == pytest.approx(convert(vin, 1.99, 2.01), abs=1)
+        forward = stage_decisions(vin, 2.01, 1.99, VREF)
+        backward = stage_decisions(vin, 1.99, 2.01, VREF)
+        assert abs(reconstruct(forward, word_high, word_low) - ideal_code(vin, VREF)) <= 1
+        assert abs(reconstruct(backward, word_low, word_high) - ideal_code(vin, VREF)) <= 1
+        wrong = max(wrong, abs(reconstruct(backward, word_high, word_low) - ideal_code(vin, VREF)))
+    assert wrong > 2
 
 
 # ------------------------------------------------------------------------------

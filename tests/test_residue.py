@@ -5,7 +5,10 @@
 import numpy as np
 import pytest
 
-from telcyc.residue import ResidueError, fit_paths
+from telcyc.reconstruct import word_from_gain
+from telcyc.residue import (
+    ResidueError, first_residue_errors, fit_paths, input_referred_lsb, level_errors,
+)
 
 VREF = 0.6
 
@@ -92,3 +95,51 @@ def test_short_record_fails():
         fit_paths([(residues[:6], decisions)])
     with pytest.raises(ValueError):
         fit_paths([(residues, decisions[:11])])
+
+
+def test_nan_residue_fails():
+    frames = [stage_frame(vin, 2.0, 2.0) for vin in INPUTS]
+    frames[2][0][5] = float("nan")
+    with pytest.raises(ResidueError):
+        fit_paths(frames)
+
+
+def test_swapped_paths_swap_the_words():
+    forward = fit_paths([stage_frame(vin, 2.006, 1.994) for vin in INPUTS])
+    backward = fit_paths([stage_frame(vin, 1.994, 2.006) for vin in INPUTS])
+    words = [word_from_gain(fit.gain) for fit in forward]
+    swapped = [word_from_gain(fit.gain) for fit in backward]
+    assert words[0] != words[1]
+    assert swapped == words[::-1]
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def test_level_errors_known_answer():
+    # +0.12 mV on the +1 level of path A, -0.2 mV on the -1 level of both paths
+    skew = {1: 0.12e-3, -1: -0.2e-3}
+    frames = [stage_frame(vin, 2.004, 1.996, skew=skew) for vin in INPUTS]
+    fit_a, fit_b = fit_paths(frames)
+    errors_a = level_errors(fit_a, VREF)
+    errors_b = level_errors(fit_b, VREF)
+    assert errors_a[1] == pytest.approx(0.12e-3, abs=1e-9)
+    assert errors_a[0] == pytest.approx(0.0, abs=1e-9)
+    assert errors_a[-1] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert errors_b[-1] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert fit_a.levels[1] == pytest.approx(-(2.004 - 1) * VREF + 0.12e-3, abs=1e-9)
+
+
+def test_level_error_referred_to_the_input():
+    lsb = 2 * VREF / 1024
+    assert input_referred_lsb(lsb, [2.0], VREF) == pytest.approx(0.5)
+    assert input_referred_lsb(-lsb, [2.0, 2.0], VREF) == pytest.approx(-0.25)
+
+
+def test_first_residue_error_is_the_sampling_offset():
+    frames = [stage_frame(vin, 2.002, 1.997, hold_offset=3e-4) for vin in INPUTS]
+    _, fit_b = fit_paths(frames)
+    errors = first_residue_errors(frames, fit_b)
+    # r0 reads 0.3 mV high, so path B's fit predicts r1 that much times G too high
+    assert errors == pytest.approx(-1.997 * 3e-4, abs=1e-9)
