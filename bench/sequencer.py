@@ -2,10 +2,6 @@
 # ==============================================================================
 # sequencer.py: sequencer testbench in Icarus Verilog
 # ==============================================================================
-"""Runs tb/telcyc_ctrl_tb.sv against the controller and counts its failed checks.
-
-    python3 bench/sequencer.py [--workdir build/sequencer]
-"""
 
 import argparse
 import os
@@ -18,7 +14,7 @@ SOURCES = [ROOT / "tb" / "telcyc_ctrl_tb.sv", ROOT / "rtl" / "telcyc_ctrl.sv"]
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Sequencer testbench of the controller in Icarus.")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/sequencer"))
     options = parser.parse_args(argv)
     workdir = Path(options.workdir)

@@ -6,8 +6,10 @@
 
 module telcyc_ctrl_tb;
 
-    localparam real HALF = 62.5;
-    localparam int  FRAMES = 13;
+    localparam real HALF   = 62.5;
+    localparam real SETUP  = 1.0;
+    localparam real SETTLE = 0.5;
+    localparam int  FRAMES = 16;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -18,9 +20,10 @@ module telcyc_ctrl_tb;
     logic [23:0] raw;
 
     int errors = 0;
-    int half = -1;
+    int opening = -1;
     int frame = -1;
     int valids = 0;
+    int expected_valids = 0;
     logic [23:0] sent [FRAMES];
     bit          marked [FRAMES];
 
@@ -28,43 +31,108 @@ module telcyc_ctrl_tb;
 
     always #(HALF) clk = ~clk;
 
+    task automatic fail(string text);
+        $display("FAIL %0t: %s", $time, text);
+        errors++;
+    endtask
+
     // -------------------------------------------------------------------------
-    // Frame tracking
+    // Frame position
     // -------------------------------------------------------------------------
 
-    // The first rising edge after reset opens h12 of the frame before the first sample
+    // opening is the half period that the latest edge began. The first rising edge after
+    // reset begins h12 of the frame before the first sample.
     always @(posedge clk or negedge clk) begin
-        if (half >= 0)
-            half <= (half + 1) % 16;
-        else if (clk && rst_n)
-            half <= 12;
+        if (!rst_n)
+            opening = -1;
+        else if (opening >= 0)
+            opening = (opening + 1) % 16;
+        else if (clk)
+            opening = 12;
+        if (opening == 0)
+            frame++;
+
+        // start is read as h12 begins and marks the sample closed at the end of h15
+        if (clk && opening == 12 && frame + 1 < FRAMES) begin
+            marked[frame + 1] = start;
+            expected_valids += start;
+        end
+    end
+
+    // A frame cut by reset never gives a result
+    always @(negedge rst_n) begin
+        if (frame >= 0 && frame < FRAMES && marked[frame]) begin
+            marked[frame] = 1'b0;
+            expected_valids--;
+        end
     end
 
     // -------------------------------------------------------------------------
-    // Expected enables of each half period
+    // Enables at the edge that opens their phase
     // -------------------------------------------------------------------------
 
-    task automatic check_enables(int h);
+    realtime changed [5];
+    always @(run1)   changed[4] = $realtime;
+    always @(hold1)  changed[3] = $realtime;
+    always @(track1) changed[2] = $realtime;
+    always @(run2)   changed[1] = $realtime;
+    always @(track2) changed[0] = $realtime;
+
+    function automatic string enable_name(int k);
+        case (k)
+            4:       return "run1";
+            3:       return "hold1";
+            2:       return "track1";
+            1:       return "run2";
+            default: return "track2";
+        endcase
+    endfunction
+
+    function automatic logic [4:0] wanted_enables(int h);
+        // {run1, hold1, track1, run2, track2}
+        if (h == 0)                return 5'b01000;
+        if (h % 2 == 0 && h <= 10) return 5'b10000;
+        if (h % 2 == 1 && h <= 11) return 5'b00010;
+        if (h % 2 == 0)            return 5'b00100;
+        return 5'b00001;
+    endfunction
+
+    // Checked just after the edge, so that an enable launched on the opening edge itself is
+    // seen to change there. phi1 enables open on the rising edge, phi2 on the falling one.
+    always @(posedge clk or negedge clk) begin
+        realtime moment;
+        int h;
         logic [4:0] want;
         logic [4:0] got;
-        // {run1, hold1, track1, run2, track2}
-        want = (h == 0)            ? 5'b01000 :
-               (h % 2 == 0 && h <= 10) ? 5'b10000 :
-               (h % 2 == 1 && h <= 11) ? 5'b00010 :
-               (h % 2 == 0)        ? 5'b00100 : 5'b00001;
-        got = {run1, hold1, track1, run2, track2};
-        // phi1 enables matter in even halves, phi2 enables in odd halves
-        if (h % 2 == 0 ? got[4:2] !== want[4:2] : got[1:0] !== want[1:0]) begin
-            $display("FAIL h%0d: enables %b, expected %b", h, got, want);
-            errors++;
+        moment = $realtime;
+        #(SETTLE);
+        h = opening;
+        if (h >= 0 && rst_n) begin
+            want = wanted_enables(h);
+            got = {run1, hold1, track1, run2, track2};
+            for (int k = 0; k < 5; k++) begin
+                if ((k >= 2) == (h % 2 == 0)) begin
+                    if (got[k] !== want[k])
+                        fail($sformatf("h%0d: enables %b, expected %b", h, got, want));
+                    else if (moment - changed[k] < SETUP)
+                        fail($sformatf("h%0d: %s changed %.2f ns before the edge that opens its phase",
+                                       h, enable_name(k), moment - changed[k]));
+                end
+            end
         end
-    endtask
+    end
 
-    // Checked in the middle of each half period
+    // -------------------------------------------------------------------------
+    // Unknown outputs at every edge after reset
+    // -------------------------------------------------------------------------
+
+    bit released = 1'b0;
+    always @(posedge rst_n) released = 1'b1;
+
     always @(posedge clk or negedge clk) begin
-        #(HALF / 2);
-        if (half >= 0)
-            check_enables(half);
+        #(SETTLE);
+        if (released && $isunknown({run1, hold1, track1, run2, track2, valid, raw}))
+            fail("an output is unknown");
     end
 
     // -------------------------------------------------------------------------
@@ -75,56 +143,53 @@ module telcyc_ctrl_tb;
     int pair;
     always @(posedge clk or negedge clk) begin
         #3;
-        if (half >= 0) begin
-            seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
-            pair = (seed >> 16) % 3;
-            {dec_hi, dec_lo} = (pair == 0) ? 2'b10 : (pair == 1) ? 2'b01 : 2'b00;
-            // dk is shown during h_k; the frame's sample closes at the end of h15
-            if (half >= 1 && half <= 12 && frame >= 0 && frame < FRAMES)
-                sent[frame][2 * (12 - half) +: 2] = {dec_hi, dec_lo};
-        end
-    end
-
-    always @(posedge clk) begin
-        if (half == 15)
-            frame <= frame + 1;
-    end
-
-    // start is read as h12 begins and marks the sample at the end of h15
-    always @(posedge clk) begin
-        if (half == 11 && frame + 1 < FRAMES)
-            marked[frame + 1] = start;
+        seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+        pair = (seed >> 16) % 3;
+        {dec_hi, dec_lo} = (pair == 0) ? 2'b10 : (pair == 1) ? 2'b01 : 2'b00;
+        // dk is shown during h_k; the frame's sample closed at the end of h15
+        if (opening >= 1 && opening <= 12 && frame >= 0 && frame < FRAMES)
+            sent[frame][2 * (12 - opening) +: 2] = {dec_hi, dec_lo};
     end
 
     // -------------------------------------------------------------------------
     // Results
     // -------------------------------------------------------------------------
 
-    always @(posedge valid) begin
-        int done;
-        // d12 ends with h12 of the same frame
-        done = frame;
-        valids++;
-        if (done < 0 || !marked[done]) begin
-            $display("FAIL valid for frame %0d, which start did not mark", done);
-            errors++;
-        end else if (raw !== sent[done]) begin
-            $display("FAIL frame %0d: raw %06h, expected %06h", done, raw, sent[done]);
-            errors++;
-        end
+    // raw may change only at the falling edge that ends h12, whether or not valid rises
+    always @(raw) begin
+        if (rst_n && opening != 13)
+            fail($sformatf("raw changed in h%0d", opening));
     end
+
+    realtime raised;
+    always @(posedge valid) begin
+        raised = $realtime;
+        valids++;
+        // d12 ends with h12 of the same frame
+        if (frame < 0 || frame >= FRAMES || !marked[frame])
+            fail($sformatf("valid for frame %0d, which start did not mark", frame));
+        else if (raw !== sent[frame])
+            fail($sformatf("frame %0d: raw %06h, expected %06h", frame, raw, sent[frame]));
+    end
+
+    always @(negedge valid) begin
+        if (rst_n && $realtime - raised != 2 * HALF)
+            fail($sformatf("valid high for %.2f ns, expected one clock", $realtime - raised));
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
 
     initial begin
         // outputs leave X as soon as reset is applied
         rst_n = 1'b0;
         #1;
-        if ({run1, hold1, track1, run2, track2, valid} !== 6'b0 || ^raw === 1'bx) begin
-            $display("FAIL outputs unknown or active in reset");
-            errors++;
-        end
+        if ({run1, hold1, track1, run2, track2, valid} !== 6'b0 || $isunknown(raw))
+            fail("outputs unknown or active in reset");
 
         // a long idle with start low, then marked and unmarked frames
-        #(7 * HALF + 20) rst_n = 1'b1;
+        #(7 * HALF + 19) rst_n = 1'b1;
         wait (frame == 4);
         @(negedge clk) start = 1'b1;
         wait (frame == 6);
@@ -135,22 +200,34 @@ module telcyc_ctrl_tb;
         @(negedge clk) start = 1'b0;
 
         // start raised after h12 has begun must not mark the next frame
-        wait (frame == 9 && half == 12);
+        wait (frame == 9 && opening == 12);
         #(HALF / 2) start = 1'b1;
-        wait (half == 15);
+        wait (opening == 15);
         #(HALF / 2) start = 1'b0;
 
         // and start held only across the beginning of h12 must mark it
-        wait (frame == 10 && half == 11);
+        wait (frame == 10 && opening == 11);
         #(HALF / 2) start = 1'b1;
-        wait (half == 12);
+        wait (opening == 12);
         #(HALF / 2) start = 1'b0;
+
+        // reset in the middle of a marked frame: no result for it, and a clean restart
+        @(negedge clk) start = 1'b1;
+        wait (frame == 11 && opening == 5);
+        #(HALF / 2) rst_n = 1'b0;
+        #1;
+        if ({run1, hold1, track1, run2, track2, valid} !== 6'b0)
+            fail("enables or valid active in reset");
+        wait (clk == 1'b1);
+        #(2 * HALF + 20) rst_n = 1'b1;
+        wait (frame == 13);
+        @(negedge clk) start = 1'b0;
         wait (frame == FRAMES - 1);
 
-        if (valids != 4) begin
-            $display("FAIL %0d valid pulses, expected 4", valids);
-            errors++;
-        end
+        if (valids != expected_valids)
+            fail($sformatf("%0d valid pulses, expected %0d", valids, expected_valids));
+        if (expected_valids < 5)
+            fail($sformatf("only %0d marked frames completed", expected_valids));
         if (errors == 0)
             $display("PASS");
         else
