@@ -2,14 +2,15 @@
 # Makefile: Telcyc build, main job and tests
 # ==============================================================================
 
-PYTHON  ?= python3
-VENV    := build/venv
-VPY     := $(VENV)/bin/python
-STAMP   := $(VENV)/.installed
-CORNER  ?= tt
-INPUTS  ?= 4
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+VENV       := build/venv
+VPY        := $(VENV)/bin/python
+STAMP      := $(VENV)/.installed
+CORNER     ?= tt
+INPUTS     ?= 4
 
-.PHONY: all convert check signoff tables clean
+.PHONY: all convert check signoff layout plots crossings tables clean
 
 # ------------------------------------------------------------------------------
 # Main job: typical conversion of a few DC inputs
@@ -27,8 +28,28 @@ convert: $(STAMP)
 check: $(STAMP)
 	$(VPY) -m pytest -q
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/telcyc.toml
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/cap_array.toml
+
+# ------------------------------------------------------------------------------
+# Capacitor array layout and its plot
+# ------------------------------------------------------------------------------
+
+layout: build/gds/cap_array.gds
+
+build/gds/cap_array.gds: layout/cap_array.py $(STAMP)
+	$(VPY) layout/cap_array.py $@
+
+plots: build/gds/cap_array.gds
+	$(PYTHON_EXE) layout/cap_array_plot.py $< doc/plots/cap_array.png
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossing corners (outside CI)
+# ------------------------------------------------------------------------------
+
+crossings: $(STAMP)
+	$(VPY) -m telcyc.crossings
 
 # ------------------------------------------------------------------------------
 # Generated tables (committed; rerun after a kit update)

@@ -63,23 +63,4 @@ xd_r5c3  vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xd_r5c4  vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xd_r5c5  vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-* top plates: met4 strap over four units
-cwtpa  tpa  vssa 6f
-cwtna  tna  vssa 6f
-cwtpb  tpb  vssa 6f
-cwtnb  tnb  vssa 6f
-* bottom plates: met3 over the substrate (about 1.5 fF a unit) and the route out
-cwspa  spa  vssa 7f
-cwsna  sna  vssa 7f
-cwfpa  fpa  vssa 7f
-cwfna  fna  vssa 7f
-cwspb  spb  vssa 7f
-cwsnb  snb  vssa 7f
-cwfpb  fpb  vssa 7f
-cwfnb  fnb  vssa 7f
-
 .ends cap_array
