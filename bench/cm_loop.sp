@@ -23,13 +23,19 @@ vrefn    vrns  0     0.5
 rrefn    vrns  vrefn 50
 ibias    vdda  ibias 10u
 
+* the clock generator's line drivers, about 500 ohm
+.subckt phase_drive out level=0
+vlevel  level_s 0    {level}
+rout    level_s out  500
+.ends phase_drive
+
 * CMFB frozen in p1: set a senses, set b is at its refresh levels
-vp1      p1    0  {vdd}
-vp1b     p1b   0  0
-vp2      p2    0  0
-vp2b     p2b   0  {vdd}
-vrst     rst   0  0
-vrstb    rstb  0  {vdd}
+xp1      p1    phase_drive level={vdd}
+xp1b     p1b   phase_drive level=0
+xp2      p2    phase_drive level=0
+xp2b     p2b   phase_drive level={vdd}
+xrst     rst   phase_drive level=0
+xrstb    rstb  phase_drive level={vdd}
 
 * ------------------------------------------------------------------------------
 * OTA from its leaves, loop broken at ctl

@@ -27,6 +27,12 @@ xladder vrefp vrefn vthp vcm vthn vssa ref_ladder
 * Switch phases
 * ------------------------------------------------------------------------------
 
+* the clock generator's line drivers, about 500 ohm
+.subckt phase_drive out level=0
+vlevel  level_s 0    {level}
+rout    level_s out  500
+.ends phase_drive
+
 * Path A amplifies (or holds) while path B samples, or the other way round.
 .param ampl_a={amp_a * (1 - hold)} ampl_b={(1 - amp_a) * (1 - hold)}
 .param smp_a={ampl_b} smp_b={ampl_a}
@@ -36,43 +42,43 @@ xladder vrefp vrefn vthp vcm vthn vssa ref_ladder
 .param top_a={smp_a} top_b={smp_b}
 .param zero={1 - up - down}
 
-vtop_a   top_a   0 {top_a * vdd}
-vconn_a  conn_a  0 {conn_a * vdd}
-vso_a    so_a    0 {so_a * vdd}
-vsob_a   sob_a   0 {(1 - so_a) * vdd}
-vfo_a    fo_a    0 {fo_a * vdd}
-vfob_a   fob_a   0 {(1 - fo_a) * vdd}
-vrhi_a   rhi_a   0 {ampl_a * up * vdd}
-vrhib_a  rhib_a  0 {(1 - ampl_a * up) * vdd}
-vrlo_a   rlo_a   0 {ampl_a * down * vdd}
-vrlob_a  rlob_a  0 {(1 - ampl_a * down) * vdd}
-vrz_a    rz_a    0 {ampl_a * zero * vdd}
-vrzb_a   rzb_a   0 {(1 - ampl_a * zero) * vdd}
+xtop_a   top_a   phase_drive level={top_a * vdd}
+xconn_a  conn_a  phase_drive level={conn_a * vdd}
+xso_a    so_a    phase_drive level={so_a * vdd}
+xsob_a   sob_a   phase_drive level={(1 - so_a) * vdd}
+xfo_a    fo_a    phase_drive level={fo_a * vdd}
+xfob_a   fob_a   phase_drive level={(1 - fo_a) * vdd}
+xrhi_a   rhi_a   phase_drive level={ampl_a * up * vdd}
+xrhib_a  rhib_a  phase_drive level={(1 - ampl_a * up) * vdd}
+xrlo_a   rlo_a   phase_drive level={ampl_a * down * vdd}
+xrlob_a  rlob_a  phase_drive level={(1 - ampl_a * down) * vdd}
+xrz_a    rz_a    phase_drive level={ampl_a * zero * vdd}
+xrzb_a   rzb_a   phase_drive level={(1 - ampl_a * zero) * vdd}
 
-vtop_b   top_b   0 {top_b * vdd}
-vconn_b  conn_b  0 {conn_b * vdd}
-vso_b    so_b    0 {so_b * vdd}
-vsob_b   sob_b   0 {(1 - so_b) * vdd}
-vfo_b    fo_b    0 {fo_b * vdd}
-vfob_b   fob_b   0 {(1 - fo_b) * vdd}
-vrhi_b   rhi_b   0 {ampl_b * up * vdd}
-vrhib_b  rhib_b  0 {(1 - ampl_b * up) * vdd}
-vrlo_b   rlo_b   0 {ampl_b * down * vdd}
-vrlob_b  rlob_b  0 {(1 - ampl_b * down) * vdd}
-vrz_b    rz_b    0 {ampl_b * zero * vdd}
-vrzb_b   rzb_b   0 {(1 - ampl_b * zero) * vdd}
+xtop_b   top_b   phase_drive level={top_b * vdd}
+xconn_b  conn_b  phase_drive level={conn_b * vdd}
+xso_b    so_b    phase_drive level={so_b * vdd}
+xsob_b   sob_b   phase_drive level={(1 - so_b) * vdd}
+xfo_b    fo_b    phase_drive level={fo_b * vdd}
+xfob_b   fob_b   phase_drive level={(1 - fo_b) * vdd}
+xrhi_b   rhi_b   phase_drive level={ampl_b * up * vdd}
+xrhib_b  rhib_b  phase_drive level={(1 - ampl_b * up) * vdd}
+xrlo_b   rlo_b   phase_drive level={ampl_b * down * vdd}
+xrlob_b  rlob_b  phase_drive level={(1 - ampl_b * down) * vdd}
+xrz_b    rz_b    phase_drive level={ampl_b * zero * vdd}
+xrzb_b   rzb_b   phase_drive level={(1 - ampl_b * zero) * vdd}
 
-vtrk     trk     0 0
-vtrkb    trkb    0 {vdd}
-vrst     rst     0 0
-vrstb    rstb    0 {vdd}
-vstrobe  strobe  0 0
+xtrk     trk     phase_drive level=0
+xtrkb    trkb    phase_drive level={vdd}
+xrst     rst     phase_drive level=0
+xrstb    rstb    phase_drive level={vdd}
+xstrobe  strobe  phase_drive level=0
 
 * CMFB frozen in p1
-vp1      p1      0 {vdd}
-vp1b     p1b     0 0
-vp2      p2      0 0
-vp2b     p2b     0 {vdd}
+xp1      p1      phase_drive level={vdd}
+xp1b     p1b     phase_drive level=0
+xp2      p2      phase_drive level=0
+xp2b     p2b     phase_drive level={vdd}
 
 * ------------------------------------------------------------------------------
 * Stage with the loop broken at the OTA inputs

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include ../spice/ota.spice
+.include ../spice/clock_gen.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -21,17 +22,26 @@ ibias    vdda  ibias 10u
 * CMFB phases, 8 MHz, 2 ns gaps
 * ------------------------------------------------------------------------------
 
-* The phases run until the common mode has settled and then stop with p1 high.
-* In operation the CMFB moves charge only at the phase edges, while a running
-* clock at a fixed output would load each output with 1/(2 f Cs).
-vp1run   p1run  0  pulse(0 {vdd} 2n    0.5n 0.5n 58n 125n)
-vp2run   p2run  0  pulse(0 {vdd} 64.5n 0.5n 0.5n 58n 125n)
-bp1      p1     0  v = time < 1.9u ? v(p1run) : v(vsup)
-bp1b     p1b    0  v = v(vsup) - v(p1)
-bp2      p2     0  v = time < 1.9u ? v(p2run) : 0
-bp2b     p2b    0  v = v(vsup) - v(p2)
-vrst     rst   0  0
-vrstb    rstb  0  {vdd}
+* The phases run for 15 periods, until the common mode has settled, and then
+* stop with p1 high. In operation the CMFB moves charge only at the phase edges,
+* while a running clock at a fixed output would load each output with
+* 1/(2 f Cs). Each pulse train feeds the clock generator's own line drivers.
+vsupd    vsupd  0     {vdd}
+rsupd    vsupd  vddd  1
+vp1low   p1low_s 0 pulse(0 {vdd} 60.5n 0.5n 0.5n 66n 125n 15)
+rp1low   p1low_s p1low 1k
+vp2high  p2high_s 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 58n 125n 15)
+rp2high  p2high_s p2high 1k
+xdp1     p1low  p1    vddd 0 clock_gen_buf3
+xdp1b    p1low  p1b   vddd 0 clock_gen_buf2
+xdp2     p2high p2    vddd 0 clock_gen_buf2
+xdp2b    p2high p2b   vddd 0 clock_gen_buf3
+
+* reset off, through the drivers' output impedance
+vrst     rst_s  0     0
+rrst     rst_s  rst   500
+vrstb    rstb_s 0     {vdd}
+rrstb    rstb_s rstb  500
 
 * ------------------------------------------------------------------------------
 * Device under test
