@@ -11,6 +11,8 @@ vsupd  vddd_s   0      {vdd}
 rsupd  vddd_s   vddd   1
 vsupa  vdda_s   0      {vdd}
 rsupa  vdda_s   vdda   1
+vsupf  vddf_s   0      {vdd}
+rsupf  vddf_s   vddf   1
 
 vrefp  vrefp_s  0      1.1
 rrefp  vrefp_s  vrefp  50
@@ -21,14 +23,13 @@ rrefn  vrefn_s  vrefn  50
 * Clock and enables
 * ------------------------------------------------------------------------------
 
-* 8 MHz at 49% duty (61.25 ns high at the 50% points), first rising edge at
-* 10.25 ns
+* 8 MHz at 49% duty (61.25 ns high), first rising edge at 10.25 ns
 vclk   clk_s    0      pulse(0 {vdd} 10n 0.5n 0.5n 60.75n 125n)
 rclk   clk_s    clk    1k
 
-* Frame from h12 to h1 of the next conversion. phi1 enables change 0.3 ns
-* after each falling edge and phi2 enables 0.3 ns after each rising edge, as
-* the controller launches them.
+* Frame from h12 to h1 of the next conversion. The controller launches the
+* phi1 enables 0.3 ns after each falling edge and the phi2 enables 0.3 ns
+* after each rising edge.
 vrun1   run1_s 0 pwl(
 + 0n 0  321.8n 0  322.1n {vdd}  946.8n {vdd}
 + 947.1n 0)
@@ -57,8 +58,7 @@ rtrack2  track2_s  track2  1k
 * Residue
 * ------------------------------------------------------------------------------
 
-* OTA outputs around 0.8 V with one residue a half period, changed 10 ns into
-* the half period. The control section keeps the same list in rr.
+* OTA outputs around 0.8 V, one residue a half period, changed 10 ns into it
 voutp   outp_s 0 pwl(
 + 0n 0.9500  81.5n 0.9500  82.5n 0.8000  145.25n 0.8000
 + 146.25n 0.6500  206.5n 0.6500  207.5n 0.8765  270.25n 0.8765
@@ -85,9 +85,9 @@ voutn   outn_s 0 pwl(
 + 1271.25n 0.8000  1331.5n 0.8000  1332.5n 1.1000)
 
 routp  outp_s  outp  1k
-coutp  outp    0     1p
+coutp  outp    0     1.5p
 routn  outn_s  outn  1k
-coutn  outn    0     1p
+coutn  outn    0     1.5p
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -105,53 +105,80 @@ xclo  outn outp vthp vthn strobe qlo vdda 0 comparator
 xlad  vrefp vrefn vthp vcm vthn 0 ref_ladder
 
 * ------------------------------------------------------------------------------
-* Loads
+* Switch loads
 * ------------------------------------------------------------------------------
 
-* 200 fF a line, 300 fF on fo_a for the largest switch gate
-cl_p1     p1      0  200f
-cl_p1b    p1b     0  200f
-cl_p2     p2      0  200f
-cl_p2b    p2b     0  200f
-cl_rst    rst     0  200f
-cl_rstb   rstb    0  200f
-cl_rsti   rsti    0  100f
-cl_strobe strobe  0  200f
+* Switches that the lines drive in the stage. Their analog pins all sit on
+* fix at 0.8 V, which gives each gate its channel charge with no current
+* through a switch, and vddf keeps their supply current out of the power figures.
+vfix   fix_s   0     0.8
+rfix   fix_s   fix   50
+
+xpath_a fix fix fix fix fix fix fix fix fix fix fix fix fix
++       top_a conn_a so_a sob_a fo_a fob_a trk trkb rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
++       vddf 0 path_switches
+xpath_b fix fix fix fix fix fix fix fix fix fix fix fix fix
++       top_b conn_b so_b sob_b fo_b fob_b trk trkb rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
++       vddf 0 path_switches
+
+xboot_ap fix fix trk trkb vddf 0 bootstrap_switch
+xboot_an fix fix trk trkb vddf 0 bootstrap_switch
+xboot_bp fix fix trk trkb vddf 0 bootstrap_switch
+xboot_bn fix fix trk trkb vddf 0 bootstrap_switch
+
+xcmfb  fix fix fix p1 p1b p2 p2b fix fix vddf 0 cmfb
+
+* OTA reset switch gates (ota_core xrson, xrsop, xrsip and xrsin)
+cg_rst    rst     0  5f
+cg_rstb   rstb    0  15f
+cg_rsti   rsti    0  16f
+
+* controller input and its route, an upper estimate until the controller is placed
 cl_dec_hi dec_hi  0  200f
 cl_dec_lo dec_lo  0  200f
-cl_trk    trk     0  200f
-cl_trkb   trkb    0  200f
-cl_top_a  top_a   0  200f
-cl_conn_a conn_a  0  200f
-cl_so_a   so_a    0  200f
-cl_sob_a  sob_a   0  200f
-cl_fo_a   fo_a    0  300f
-cl_fob_a  fob_a   0  200f
-cl_rhi_a  rhi_a   0  200f
-cl_rhib_a rhib_a  0  200f
-cl_rlo_a  rlo_a   0  200f
-cl_rlob_a rlob_a  0  200f
-cl_rz_a   rz_a    0  200f
-cl_rzb_a  rzb_a   0  200f
-cl_top_b  top_b   0  200f
-cl_conn_b conn_b  0  200f
-cl_so_b   so_b    0  200f
-cl_sob_b  sob_b   0  200f
-cl_fo_b   fo_b    0  200f
-cl_fob_b  fob_b   0  200f
-cl_rhi_b  rhi_b   0  200f
-cl_rhib_b rhib_b  0  200f
-cl_rlo_b  rlo_b   0  200f
-cl_rlob_b rlob_b  0  200f
-cl_rz_b   rz_b    0  200f
-cl_rzb_b  rzb_b   0  200f
+
+* clock_gen to the stage, about 150 um a line
+cw_p1     p1      0  15f
+cw_p1b    p1b     0  15f
+cw_p2     p2      0  15f
+cw_p2b    p2b     0  15f
+cw_rst    rst     0  15f
+cw_rstb   rstb    0  15f
+cw_rsti   rsti    0  15f
+cw_strobe strobe  0  15f
+cw_trk    trk     0  15f
+cw_trkb   trkb    0  15f
+cw_top_a  top_a   0  15f
+cw_conn_a conn_a  0  15f
+cw_so_a   so_a    0  15f
+cw_sob_a  sob_a   0  15f
+cw_fo_a   fo_a    0  15f
+cw_fob_a  fob_a   0  15f
+cw_rhi_a  rhi_a   0  15f
+cw_rhib_a rhib_a  0  15f
+cw_rlo_a  rlo_a   0  15f
+cw_rlob_a rlob_a  0  15f
+cw_rz_a   rz_a    0  15f
+cw_rzb_a  rzb_a   0  15f
+cw_top_b  top_b   0  15f
+cw_conn_b conn_b  0  15f
+cw_so_b   so_b    0  15f
+cw_sob_b  sob_b   0  15f
+cw_fo_b   fo_b    0  15f
+cw_fob_b  fob_b   0  15f
+cw_rhi_b  rhi_b   0  15f
+cw_rhib_b rhib_b  0  15f
+cw_rlo_b  rlo_b   0  15f
+cw_rlob_b rlob_b  0  15f
+cw_rz_b   rz_b    0  15f
+cw_rzb_b  rzb_b   0  15f
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 
 .control
-save v(clk) v(qhi) v(qlo) v(xclk.dh) v(xclk.dl) i(vsupd) i(vsupa)
+save v(clk) v(qhi) v(qlo) v(xclk.dh) v(xclk.dl) i(vsupd) i(vsupa) v(outp_s) v(outn_s)
 save v(p1) v(p1b) v(p2) v(p2b) v(rst) v(rstb) v(strobe) v(dec_hi) v(dec_lo) v(trk) v(trkb)
 save v(top_a) v(conn_a) v(so_a) v(sob_a) v(fo_a) v(fob_a) v(rhi_a) v(rhib_a) v(rlo_a) v(rlob_a) v(rz_a) v(rzb_a)
 save v(top_b) v(conn_b) v(so_b) v(sob_b) v(fo_b) v(fob_b) v(rhi_b) v(rhib_b) v(rlo_b) v(rlob_b) v(rz_b) v(rzb_b)
@@ -171,49 +198,23 @@ let ib = floor(1260.25n/dt)
 let power = abs(mean(i(vsupd)[ia,ib]))*vs*1e3
 let power_cmp = abs(mean(i(vsupa)[ia,ib]))*vs*1e6
 
-* residue applied in each half period
-let rr = vector(22)
-let rr[0] = 0.3
-let rr[1] = 0
-let rr[2] = -0.3
-let rr[3] = 0.153
-let rr[4] = 0.5
-let rr[5] = -0.153
-let rr[6] = -0.5
-let rr[7] = 0.147
-let rr[8] = 0.2
-let rr[9] = 0.25
-let rr[10] = -0.1
-let rr[11] = -0.2
-let rr[12] = -0.25
-let rr[13] = 0.05
-let rr[14] = 0.151
-let rr[15] = -0.4
-let rr[16] = 0.4
-let rr[17] = -0.4
-let rr[18] = -0.151
-let rr[19] = 0.6
-let rr[20] = 0
-let rr[21] = -0.6
-
 * Level vectors. Every time below is an integral of one of them over a window
 * that holds a single edge, so no measurement can fail, and a missing edge
 * shows up as a figure far out of range.
-let p1on   = v(p1) gt h
-let p2on   = v(p2) gt h
-let gapon  = (v(p1) lt h)*(v(p2) lt h)
-let winab  = (v(conn_a) gt h)*(v(top_b) gt h)
-let winba  = (v(conn_b) gt h)*(v(top_a) gt h)
-let leadab = (v(conn_a) gt h)*(v(top_b) lt h)
-let leadba = (v(conn_b) gt h)*(v(top_a) lt h)
-let qhion  = v(qhi) gt h
-let qloon  = v(qlo) gt h
-let dhon   = v(xclk.dh) gt h
-let dlon   = v(xclk.dl) gt h
-let hion   = v(dec_hi) gt h
-let hioff  = v(dec_hi) lt h
-let loon   = v(dec_lo) gt h
-let looff  = v(dec_lo) lt h
+let residue = v(outp_s) - v(outn_s)
+let p1on    = v(p1) gt h
+let p2on    = v(p2) gt h
+let gapon   = (v(p1) lt h)*(v(p2) lt h)
+let winab   = (v(conn_a) gt h)*(v(top_b) gt h)
+let winba   = (v(conn_b) gt h)*(v(top_a) gt h)
+let leadab  = (v(conn_a) gt h)*(v(top_b) lt h)
+let leadba  = (v(conn_b) gt h)*(v(top_a) lt h)
+let qhion   = v(qhi) gt h
+let qloon   = v(qlo) gt h
+let dhon    = v(xclk.dh) gt h
+let dlon    = v(xclk.dl) gt h
+let on_hi   = v(dec_hi) gt h
+let on_lo   = v(dec_lo) gt h
 
 let gap_min = 1
 let gap_max = 0
@@ -229,7 +230,7 @@ let errors = 0
 let phase_errors = 0
 
 * ------------------------------------------------------------------------------
-* Edge j opens half period j, and its gap decides on rr[j-1]
+* Edge j opens half period j, and its gap decides on the residue before it
 * ------------------------------------------------------------------------------
 
 let j = 1
@@ -238,7 +239,7 @@ while j lt 22
   let ej   = t0 + floor(j/2)*per + odd*thigh
   let enx  = t0 + floor((j+1)/2)*per + (1 - odd)*thigh
   let hj   = j + 12 - 16*floor((j + 12)/16)
-  let r    = rr[j-1]
+  let r    = residue[floor((ej - 2n)/dt)]
 
   * gap after the edge
   let ia = floor((ej - 5n)/dt)
@@ -284,98 +285,76 @@ while j lt 22
     end
   end
 
-  * amplify window, phase start to the early fall of the sampling path, and
-  * the lead of that early fall on the amplifying path's own fall
+  * Amplify window, from the phase start to the early fall of the sampling
+  * path, and the lead of that fall on the amplifying path's own fall
   let iw1 = floor((ej - 3n)/dt)
   let iw2 = floor((enx + 3n)/dt)
-  if hj le 11
-    if hj ge 1
-      if odd
-        let wj = mean(winba[iw1,iw2])*(iw2 - iw1 + 1)*dt
-      else
-        let wj = mean(winab[iw1,iw2])*(iw2 - iw1 + 1)*dt
-      end
-      if wj lt window
-        let window = wj
-      end
-      let il1 = floor((ej + 10n)/dt)
-      let il2 = floor((enx + 5n)/dt)
-      if odd
-        let lj = mean(leadba[il1,il2])*(il2 - il1 + 1)*dt
-      else
-        let lj = mean(leadab[il1,il2])*(il2 - il1 + 1)*dt
-      end
-      if lj lt early_min
-        let early_min = lj
-      end
-      if lj gt early_max
-        let early_max = lj
-      end
+  if (hj ge 1) and (hj le 11)
+    if odd
+      let wj = mean(winba[iw1,iw2])*(iw2 - iw1 + 1)*dt
+    else
+      let wj = mean(winab[iw1,iw2])*(iw2 - iw1 + 1)*dt
+    end
+    if wj lt window
+      let window = wj
+    end
+    let il1 = floor((ej + 10n)/dt)
+    let il2 = floor((enx + 5n)/dt)
+    if odd
+      let lj = mean(leadba[il1,il2])*(il2 - il1 + 1)*dt
+    else
+      let lj = mean(leadab[il1,il2])*(il2 - il1 + 1)*dt
+    end
+    if lj lt early_min
+      let early_min = lj
+    end
+    if lj gt early_max
+      let early_max = lj
     end
   end
 
-  * decision pins before the edge and at the end of the half period
+  * Decision pins before the edge and at the end of the half period. A pin
+  * that changes is timed from the edge by the time it still shows its old level.
   let k0 = floor((ej - 1n)/dt)
   let k1 = floor((enx - 1n)/dt)
-  let hi0 = v(dec_hi)[k0] gt h
-  let lo0 = v(dec_lo)[k0] gt h
-  let hi1 = v(dec_hi)[k1] gt h
-  let lo1 = v(dec_lo)[k1] gt h
-
-  * clock edge to pin change
   let ie = floor(ej/dt)
   let iz = floor((ej + 15n)/dt)
-  if hi1 ne hi0
-    if hi0
-      let tc = mean(hion[ie,iz])*(iz - ie + 1)*dt
-    else
-      let tc = mean(hioff[ie,iz])*(iz - ie + 1)*dt
-    end
-    if tc lt c2d_min
-      let c2d_min = tc
-    end
-    let changes = changes + 1
-    if tc gt c2d_max
-      let c2d_max = tc
-    end
-  end
-  if lo1 ne lo0
-    if lo0
-      let tc = mean(loon[ie,iz])*(iz - ie + 1)*dt
-    else
-      let tc = mean(looff[ie,iz])*(iz - ie + 1)*dt
-    end
-    if tc lt c2d_min
-      let c2d_min = tc
-    end
-    let changes = changes + 1
-    if tc gt c2d_max
-      let c2d_max = tc
+  foreach pin hi lo
+    let on = on_$pin
+    let new_$pin = on[k1]
+    if on[k1] ne on[k0]
+      let tc = mean(abs(on[ie,iz] - on[k1]))*(iz - ie + 1)*dt
+      let changes = changes + 1
+      if tc lt c2d_min
+        let c2d_min = tc
+      end
+      if tc gt c2d_max
+        let c2d_max = tc
+      end
     end
   end
 
   * decision check: 0 or the near side within 15 mV of a threshold
-  let good = 0
   if r gt 0.165
-    let good = hi1 and not lo1
+    let good = new_hi and not new_lo
   else
     if r gt 0.135
-      let good = not lo1
+      let good = not new_lo
     else
       if r gt -0.135
-        let good = not hi1 and not lo1
+        let good = not new_hi and not new_lo
       else
         if r gt -0.165
-          let good = not hi1
+          let good = not new_hi
         else
-          let good = lo1 and not hi1
+          let good = new_lo and not new_hi
         end
       end
     end
   end
   let errors = errors + 1 - good
 
-  * switch phases in mid half period against the frame
+  * switch lines in mid half period against the frame
   let ph1 = 1 - odd
   let ph2 = odd
   let run1 = ph1*(hj ge 2)*(hj le 10)
@@ -395,78 +374,54 @@ while j lt 22
   let e_so_b = run1
   let e_fo_a = run1 + hold1 + run2
   let e_fo_b = run1 + run2
-  let e_rhi_a = run1*hi1
-  let e_rlo_a = run1*lo1
-  let e_rz_a = run1*(1 - hi1)*(1 - lo1)
-  let e_rhi_b = run2*hi1
-  let e_rlo_b = run2*lo1
-  let e_rz_b = run2*(1 - hi1)*(1 - lo1)
+  let e_rhi_a = run1*new_hi
+  let e_rlo_a = run1*new_lo
+  let e_rz_a = run1*(1 - new_hi)*(1 - new_lo)
+  let e_rhi_b = run2*new_hi
+  let e_rlo_b = run2*new_lo
+  let e_rz_b = run2*(1 - new_hi)*(1 - new_lo)
+  let e_p1b = 1 - e_p1
+  let e_p2b = 1 - e_p2
+  let e_trkb = 1 - e_trk
+  let e_rstb = 1 - e_rst
+  let e_sob_a = 1 - e_so_a
+  let e_fob_a = 1 - e_fo_a
+  let e_rhib_a = 1 - e_rhi_a
+  let e_rlob_a = 1 - e_rlo_a
+  let e_rzb_a = 1 - e_rz_a
+  let e_sob_b = 1 - e_so_b
+  let e_fob_b = 1 - e_fo_b
+  let e_rhib_b = 1 - e_rhi_b
+  let e_rlob_b = 1 - e_rlo_b
+  let e_rzb_b = 1 - e_rz_b
   let km = floor((ej + 30n)/dt)
-  foreach n p1 p2 trk rst so_a fo_a rhi_a rlo_a rz_a so_b fo_b rhi_b rlo_b rz_b
-    let got = v($n)[km] gt h
-    let phase_errors = phase_errors + abs(got - e_$n)
+  foreach n p1 p1b p2 p2b trk trkb rst rstb top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
+    let phase_errors = phase_errors + abs((v($n)[km] gt h) - e_$n)
   end
-  foreach n top_a conn_a top_b conn_b
-    let got = v($n)[km] gt h
-    let phase_errors = phase_errors + abs(got - e_$n)
-  end
-  let got = v(p1b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_p1)
-  let got = v(p2b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_p2)
-  let got = v(trkb)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_trk)
-  let got = v(rstb)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rst)
-  let got = v(sob_a)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_so_a)
-  let got = v(fob_a)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_fo_a)
-  let got = v(rhib_a)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rhi_a)
-  let got = v(rlob_a)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rlo_a)
-  let got = v(rzb_a)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rz_a)
-  let got = v(sob_b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_so_b)
-  let got = v(fob_b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_fo_b)
-  let got = v(rhib_b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rhi_b)
-  let got = v(rlob_b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rlo_b)
-  let got = v(rzb_b)[km] gt h
-  let phase_errors = phase_errors + abs(got - 1 + e_rz_b)
 
   let j = j + 1
 end
 
 * ------------------------------------------------------------------------------
-* Driver edges, 10% to 90%, on p1 (200 fF) and fo_a (300 fF)
+* Driver edges, 10% to 90%
 * ------------------------------------------------------------------------------
 
+* p1 and fo_a rise at h0 (260.25 ns), p1 falls at h1 and fo_a at h12
 let lo10 = 0.1*vs
 let hi90 = 0.9*vs
 let p1mid  = (v(p1) gt lo10)*(v(p1) lt hi90)
 let foamid = (v(fo_a) gt lo10)*(v(fo_a) lt hi90)
-
-* rising edges at h0 (260.25 ns), p1 falling at h1, fo_a falling at h12
+let edges = vector(4)
 let ia = floor(258n/dt)
 let ib = floor(268n/dt)
-let e1 = mean(p1mid[ia,ib])*(ib - ia + 1)*dt
-let e2 = mean(foamid[ia,ib])*(ib - ia + 1)*dt
+let edges[0] = mean(p1mid[ia,ib])*(ib - ia + 1)*dt
+let edges[1] = mean(foamid[ia,ib])*(ib - ia + 1)*dt
 let ia = floor(319n/dt)
 let ib = floor(329n/dt)
-let e3 = mean(p1mid[ia,ib])*(ib - ia + 1)*dt
+let edges[2] = mean(p1mid[ia,ib])*(ib - ia + 1)*dt
 let ia = floor(1008n/dt)
 let ib = floor(1018n/dt)
-let e4 = mean(foamid[ia,ib])*(ib - ia + 1)*dt
-let edges = vector(4)
-let edges[0] = e1
-let edges[1] = e2
-let edges[2] = e3
-let edges[3] = e4
+let edges[3] = mean(foamid[ia,ib])*(ib - ia + 1)*dt
 let edge = vecmax(edges)
 if vecmin(edges) eq 0
   let edge = 1
@@ -506,6 +461,11 @@ echo "errors = $&errors"
 echo "phase_errors = $&phase_errors"
 echo "power_mw = $&power"
 echo "comparator_power_uw = $&power_cmp"
+
+* CPU seconds of this ngspice process. ngspice expands every $ in a line
+* itself, so the shell's PPID is reached through a variable.
+set dol = "$"
+shell ps --no-headers -o cputimes -p $dol{PPID} | xargs echo cpu_s =
 .endc
 
 .end
