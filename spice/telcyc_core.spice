@@ -37,12 +37,42 @@ xstage vinp vinn vrefp vrefn vcm vthp vthn outp outn qhi qlo strobe
 * Wire estimates
 * ------------------------------------------------------------------------------
 
-* clock_gen to the stage, about 150 um a line
-cw_trk    trk    vssd 15f
-cw_trkb   trkb   vssd 15f
-cw_top_a  top_a  vssd 15f
-cw_top_b  top_b  vssd 15f
-cw_conn_a conn_a vssd 15f
-cw_conn_b conn_b vssd 15f
+* clock_gen to the stage and back, about 150 um a line
+cw_trk     trk     vssd 15f
+cw_trkb    trkb    vssd 15f
+cw_rst     rst     vssd 15f
+cw_rstb    rstb    vssd 15f
+cw_rsti    rsti    vssd 15f
+cw_p1      p1      vssd 15f
+cw_p1b     p1b     vssd 15f
+cw_p2      p2      vssd 15f
+cw_p2b     p2b     vssd 15f
+cw_strobe  strobe  vssd 15f
+cw_qhi     qhi     vssd 15f
+cw_qlo     qlo     vssd 15f
+cw_top_a   top_a   vssd 15f
+cw_conn_a  conn_a  vssd 15f
+cw_so_a    so_a    vssd 15f
+cw_sob_a   sob_a   vssd 15f
+cw_fo_a    fo_a    vssd 15f
+cw_fob_a   fob_a   vssd 15f
+cw_rhi_a   rhi_a   vssd 15f
+cw_rhib_a  rhib_a  vssd 15f
+cw_rlo_a   rlo_a   vssd 15f
+cw_rlob_a  rlob_a  vssd 15f
+cw_rz_a    rz_a    vssd 15f
+cw_rzb_a   rzb_a   vssd 15f
+cw_top_b   top_b   vssd 15f
+cw_conn_b  conn_b  vssd 15f
+cw_so_b    so_b    vssd 15f
+cw_sob_b   sob_b   vssd 15f
+cw_fo_b    fo_b    vssd 15f
+cw_fob_b   fob_b   vssd 15f
+cw_rhi_b   rhi_b   vssd 15f
+cw_rhib_b  rhib_b  vssd 15f
+cw_rlo_b   rlo_b   vssd 15f
+cw_rlob_b  rlob_b  vssd 15f
+cw_rz_b    rz_b    vssd 15f
+cw_rzb_b   rzb_b   vssd 15f
 
 .ends telcyc_core

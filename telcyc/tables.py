@@ -1,11 +1,6 @@
 # ==============================================================================
 # tables.py: gm/ID and delay tables from ngspice sweeps
 # ==============================================================================
-"""Writes the sizing tables under telcyc/table_data.
-
-    python3 -m telcyc.tables            all four corners
-    python3 -m telcyc.tables tt         one corner
-"""
 
 import subprocess
 import sys
@@ -114,9 +109,8 @@ def delay_deck(corner):
             name = f"{device}_{index}"
             lines.append(f"vs{name} s{name} 0 {node}")
             lines.append(f"vd{name} d{name} 0 {node + 0.01}")
-            width = 1 if "nfet" in device else 1
             lines.append(f"x{name} d{name} {gate} s{name} {body} sky130_fd_pr__{device} "
-                         f"w={width} l={0.35 if device == 'pfet_01v8_lvt' else 0.15} {junctions(width)}")
+                         f"w=1 l={0.35 if device == 'pfet_01v8_lvt' else 0.15} {junctions(1)}")
             switches.append((name, device, node))
     lines += [".control", "op"]
     for name, _, _ in switches:
