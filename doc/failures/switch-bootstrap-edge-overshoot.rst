@@ -10,3 +10,7 @@ instead of ``vdda``, and dummies on the opposite phase (xdm on the gate
 discharge node, xdb on the bottom plate, xdp on the control node) take back
 the injected charge. The largest device voltage is now 1.9801 V at ff_hot,
 from the bottom plate's first 10 ps at the on edge.
+
+The dummies were dropped in the rework described in "Bootstrap switch: boost
+added to the supply across a device", where the clock pins reach the switch
+only through resistors.
