@@ -82,13 +82,13 @@ def levels():
 # Runs
 # ------------------------------------------------------------------------------
 
-ERROR_PATTERNS = re.compile(r"(?mi)^(error|.*\berror:|.*fatal|.*timestep too small|.*singular matrix"
+ERROR_PATTERNS = re.compile(r"(?mi)^(error\b|.*\berror:|.*fatal|.*timestep too small|.*singular matrix"
                             r"|.*no such vector|.*failed!)")
 
 
 # One thread a run. XSPICE bridges make ngspice drop trtol from 7 to 1, which
-# tripled the time points of a macro run; xtrtol keeps 7, and the macro decks
-# tighten reltol instead (doc/failures/sim-xspice-trtol.rst).
+# tripled the time points of a macro run; xtrtol keeps 7, and the macro runs
+# set reltol instead.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\n"
 
 

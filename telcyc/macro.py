@@ -7,9 +7,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from telcyc.bench import SimulationError, compile_controller, levels, read_vectors, run_ngspice
+from telcyc.measure import mean_power, value_at
 from telcyc.reconstruct import DECISIONS, RecordError, parse_record
 
 PERIOD = 125e-9
@@ -21,14 +20,22 @@ VREFN = 0.5
 VCM = 0.8
 BIAS_CURRENT = 10e-6
 
-# Half periods from the first rising edge: reset is released in the third high half, so
-# the first frame's h12 starts at edge 6 and frame f samples at edge 10 + 16 f.
-RESET_EDGE = 4
-FIRST_SAMPLE_EDGE = 10
+# Half periods from the first rising edge: reset is released in the first high half, so
+# the first frame's h12 starts at edge 2 and frame f samples at edge 6 + 16 f.
+RESET_EDGE = 0
+FIRST_SAMPLE_EDGE = 6
 FRAME_EDGES = 16
 
 # SC CMFB control node, which has no DC path of its own
 CMFB_CONTROL = "xcore.xstage.xota.ctl"
+
+# Tolerances from the tolerance study of the macro runs. Settling needs reltol 1e-4 to converge
+# within 0.03 mV and path gains to repeat within 0.01%; codes, delays and power need far less.
+# chgtol is raised where it can be, because the charge of the clock generator's small nodes
+# sets most of the time steps.
+SETTLING_OPTIONS = ".options klu reltol=1e-4"
+RESIDUE_OPTIONS = ".options klu reltol=1e-4 chgtol=3e-14"
+CODE_OPTIONS = ".options klu reltol=5e-4 chgtol=3e-14"
 
 SAVED = ["clk", "dec_hi", "dec_lo", "xcore.outp", "xcore.outn", "vrefp", "vrefn"]
 SUPPLIES = ["vdda_src", "vddd_src", "vrefp_src", "vrefn_src"]
@@ -44,6 +51,9 @@ class MacroRun:
     stretch: dict = field(default_factory=dict)
     supply_ramp: float = 0.0
     extra_saves: list = field(default_factory=list)
+    options: str = CODE_OPTIONS
+    control_start: float = None
+    last_edge: int = None
 
     # --------------------------------------------------------------------------
     # Clock schedule
@@ -71,6 +81,8 @@ class MacroRun:
 
     def edge_count(self):
         # the last frame's decisions come out as its h12 ends, 13 edges after its sample
+        if self.last_edge is not None:
+            return self.last_edge + 1
         return self.sample_edge(self.frames - 1) + 14
 
     def edge_time(self, index):
@@ -100,10 +112,14 @@ class MacroRun:
         return f"vclk_src clk_s 0 pwl({' '.join(points)})"
 
     def input_sources(self):
+        """Each frame's input, changed 100 ns after the previous sample; with a supply ramp the
+        input comes up with the supply, as a source on the same supply would."""
         sources = []
         for name, sign in (("vinp", 1), ("vinn", -1)):
             values = [VCM + sign * vin / 2 for vin in self.inputs]
             points = [f"0 {values[0]:.6f}"]
+            if self.supply_ramp:
+                points = ["0 0", f"{self.supply_ramp:.5e} {values[0]:.6f}"]
             for frame in range(1, len(values)):
                 change = self.sample_time(frame - 1) + 100e-9
                 points.append(f"{change:.5e} {values[frame - 1]:.6f}")
@@ -177,7 +193,7 @@ class MacroRun:
             lines.append(f".ic v({CMFB_CONTROL})={common_mode_control:.6f}")
         vectors = " ".join(self.vectors())
         lines += [
-            ".options klu reltol=5e-4",
+            self.options,
             ".control",
             f"save {vectors}",
             f"tran 2n {self.stop_time():.6e}",
@@ -217,9 +233,10 @@ class MacroRun:
             record.unlink()
         header = setting.header
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        control = None
-        # a run from a supply ramp starts from nothing; every other one from a settled CMFB
-        if not self.supply_ramp:
+        control = self.control_start
+        # A run from a supply ramp starts from nothing, and one with control_start from the
+        # CMFB control held there; every other one from a settled CMFB.
+        if not self.supply_ramp and control is None:
             log = run_ngspice(self.servo_netlist(header, setting.cells), workdir, f"{self.name}_op")
             control = read_echo(log, "common mode control")
         run_ngspice(self.netlist(header, setting.cells, control), workdir, self.name)
@@ -261,7 +278,7 @@ class MacroResult:
 
     def differential(self, time):
         wave = self.waves
-        return float(np.interp(time, wave["time"], wave["v(xcore.outp)"] - wave["v(xcore.outn)"]))
+        return value_at(wave["time"], wave["v(xcore.outp)"] - wave["v(xcore.outn)"], time)
 
     def residues(self, frame):
         """Differential OTA output at the end of h0..h11 of a frame."""
@@ -273,21 +290,21 @@ class MacroResult:
         return [(self.residues(frame), decisions[frame]) for frame in range(len(decisions))]
 
     def power(self):
-        """Mean power from supplies, references and bias over the frames."""
+        """Mean power from supplies, references and bias over the frames.
+
+        The bias current source hangs off vdda_s, so vdda_src carries it.
+        """
         wave = self.waves
-        time = wave["time"]
         begin = self.run.sample_time(0) - 2 * PERIOD
         end = self.run.sample_time(self.run.frames - 1) + 6 * PERIOD
-        window = (time >= begin) & (time <= end)
-        if np.count_nonzero(window) < 10:
-            raise SimulationError("too few points in the power window")
-        span = time[window][-1] - time[window][0]
         sources = {"vdda_src": self.run.vdd, "vddd_src": self.run.vdd, "vrefp_src": VREFP, "vrefn_src": VREFN}
-        total = 0.0
-        for source, level in sources.items():
-            total += -level * np.trapezoid(wave[f"i({source})"][window], time[window]) / span
-        # the bias current source hangs off vdda_s, so vdda_src carries it
-        return total
+        currents = [wave[f"i({source})"] for source in sources]
+        return mean_power(wave["time"], currents, list(sources.values()), begin, end)
+
+
+def cpu_minutes(results):
+    """CPU minutes of ngspice over one or more runs."""
+    return sum(result.cpu_seconds for result in results) / 60
 
 
 def cpu_minutes_per_us(results):
