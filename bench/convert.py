@@ -2,53 +2,30 @@
 # ==============================================================================
 # convert.py: DC conversions of the whole macro
 # ==============================================================================
-"""Converts eight DC inputs with the macro and its controller at one corner.
-
-Run by signoff as a command bench, or by hand:
-    python3 bench/convert.py --corner tt [--inputs 4] [--workdir build/convert]
-"""
 
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.macro import MacroRun, cpu_minutes, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.measure import decision_delays, offset_and_gain_error  # noqa: E402
 from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct, word_from_gain  # noqa: E402
-from telcyc.residue import ResidueError, fit_paths  # noqa: E402
+from telcyc.residue import fit_paths  # noqa: E402
 
 VREF = 0.6
-LSB = 2 * VREF / (1 << CODE_BITS)
 
 # Eight differential inputs over full scale, none on a code edge or a threshold
 INPUTS = [-0.5512, -0.4087, -0.2641, -0.1194, 0.0317, 0.1762, 0.3309, 0.5236]
 
-# Residue run at the trim condition for corners away from 1.8 V and 27 C
-TRIM_INPUTS = [-0.4087, 0.0317, 0.3309]
-
-
-def decision_delays(result, vdd):
-    """Clock edge to dec_hi/dec_lo crossing at half supply, over the measured frames."""
-    waves = result.waves
-    time_axis = waves["time"]
-    clock = crossings(time_axis, waves["v(clk)"], vdd / 2)
-    begin = result.run.sample_time(0)
-    delays = []
-    for pin in ("v(dec_hi)", "v(dec_lo)"):
-        for moment in crossings(time_axis, waves[pin], vdd / 2):
-            earlier = clock[clock < moment]
-            if moment > begin and earlier.size:
-                delays.append(moment - earlier[-1])
-    if not delays:
-        raise SimulationError("the decision pins never changed")
-    return min(delays), max(delays)
+# Residue run at the trim condition for corners away from 1.8 V and 27 C, the inputs of the
+# path gain bench
+TRIM_INPUTS = [0.16465, -0.15762]
 
 
 def main(argv):
-    parser = bench_parser(__doc__, "convert")
+    parser = bench_parser("DC conversions of the macro with its controller at one corner.", "convert")
     parser.add_argument("--inputs", type=int, default=len(INPUTS), help="how many of the inputs")
     options = parser.parse_args(argv)
 
@@ -71,10 +48,7 @@ def main(argv):
     # Weight words from residues at 1.8 V and 27 C of the same die
     frames = [frame for result in (conversions if at_test else results[-1:])
               for frame in result.residue_frames()]
-    try:
-        fit_a, fit_b = fit_paths(frames)
-    except ResidueError as error:
-        raise SimulationError(f"residue run: {error}") from None
+    fit_a, fit_b = fit_paths(frames)
     word_a = word_from_gain(fit_a.gain)
     word_b = word_from_gain(fit_b.gain)
     print(f"path A gain {fit_a.gain:.5f}, word {word_a:#06x}; path B gain {fit_b.gain:.5f}, word {word_b:#06x}")
@@ -86,22 +60,26 @@ def main(argv):
     for vin, code, want in zip(inputs, codes, ideal):
         print(f"input {vin:+.4f} V: code {code:4d}, ideal {want:4d}, error {code - want:+d}")
 
-    scale = np.array(inputs) / LSB
-    slope, intercept = np.polyfit(scale, np.array(codes) + 0.5, 1)
-    delays = [decision_delays(result, setting.vdd) for result in conversions]
+    offset, gain_error = offset_and_gain_error(inputs, codes, VREF, CODE_BITS)
+    delays = []
+    for result in conversions:
+        waves = result.waves
+        delays.append(decision_delays(waves["time"], waves["v(clk)"], [waves["v(dec_hi)"], waves["v(dec_lo)"]],
+                                      setting.vdd / 2, result.run.sample_time(0)))
     low = min(pair[0] for pair in delays)
     high = max(pair[1] for pair in delays)
     power = sum(result.power() * len(result.run.inputs) for result in conversions) / len(inputs)
 
     figure("code_error_lsb", max(abs(error) for error in errors))
-    figure("offset_lsb", intercept - 512)
-    figure("gain_error_pct", (slope - 1) * 100)
+    figure("offset_lsb", offset)
+    figure("gain_error_pct", gain_error)
     figure("power_mw", power * 1e3)
     figure("clk_to_dec_min_ns", low * 1e9)
     figure("clk_to_dec_max_ns", high * 1e9)
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
     figure("cpu_min_per_us", cpu_minutes_per_us(results), 3)
+    figure("cpu_min", cpu_minutes(results), 3)
     return 0
 
 

@@ -1,43 +1,70 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# path_gain.py: residue gains of both paths
+# path_gain.py: residue gains and levels of both paths
 # ==============================================================================
-"""Path gains from the residues of two DC conversions.
 
-    python3 bench/path_gain.py --corner tt
-"""
-
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, cpu_minutes_per_us  # noqa: E402
-from telcyc.residue import ResidueError, fit_paths  # noqa: E402
+from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.macro import RESIDUE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.reconstruct import ideal_code, reconstruct, word_from_gain  # noqa: E402
+from telcyc.residue import (  # noqa: E402
+    ResidueError, first_residue_errors, fit_paths, input_referred_lsb, level_errors,
+)
 
-# Residues of these two inputs cover both decisions and both halves of the range in each path
-INPUTS = [-0.3093, 0.2217]
+VREF = 0.6
 
+# Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, each at a code centre.
+# Each path takes all three decisions for any thresholds from 125 to 190 mV, so that its gain
+# and its three levels can be fitted.
+INPUTS = [0.16465, -0.15762]
 
 def main(argv):
-    parser = bench_parser(__doc__, "path_gain")
+    parser = bench_parser("Path gains, reference levels and DC codes of one die.", "path_gain")
+    parser.add_argument("--options", default=RESIDUE_OPTIONS, help="ngspice options line of the run")
     options = parser.parse_args(argv)
     setting = bench_setting(options)
 
-    result = MacroRun(INPUTS, setting.vdd, name="path_gain").run(setting)
-    try:
-        fit_a, fit_b = fit_paths(result.residue_frames())
-    except ResidueError as error:
-        raise SimulationError(str(error)) from None
+    result = MacroRun(INPUTS, setting.vdd, name="path_gain", options=options.options).run(setting)
+    frames = result.residue_frames()
+    fit_a, fit_b = fit_paths(frames)
+
+    # Levels against d (1 - G) Vref, with the reference that both paths deliver on average,
+    # seen at the input behind the gains before them
+    reference = (fit_a.reference + fit_b.reference) / 2
+    if not math.isfinite(reference):
+        raise ResidueError("a path took no +1 or no -1 decision, so its reference can't be fitted")
+    print(f"reference as delivered {reference * 1e3:.3f} mV, path A {fit_a.reference * 1e3:.3f} mV, "
+          f"path B {fit_b.reference * 1e3:.3f} mV")
+    for name, fit, before in (("A", fit_a, [fit_b.gain, fit_a.gain]), ("B", fit_b, [fit_b.gain])):
+        errors = level_errors(fit, reference)
+        levels = ", ".join(f"V({value:+d}) {fit.levels[value] * 1e3:+.3f} mV "
+                           f"({input_referred_lsb(errors[value], before, VREF):+.3f} LSB)"
+                           for value in sorted(fit.levels, reverse=True))
+        print(f"path {name}: gain {fit.gain:.6f}, fit {fit.rms * 1e6:.1f} uV rms, {levels}")
+    first = first_residue_errors(frames, fit_b)
+    print("r1 against path A's copy of the input: " + ", ".join(f"{error * 1e3:+.3f} mV" for error in first))
+
+    # Codes of this die with its own words
+    word_a, word_b = word_from_gain(fit_a.gain), word_from_gain(fit_b.gain)
+    errors = []
+    for vin, (_, decisions) in zip(INPUTS, frames):
+        code = reconstruct(decisions, word_a, word_b)
+        errors.append(code - ideal_code(vin, VREF))
+        print(f"input {vin:+.4f} V: code {code}, ideal {ideal_code(vin, VREF)}")
 
     mean = (fit_a.gain + fit_b.gain) / 2
-    print(f"path A: gain {fit_a.gain:.6f}, offset {fit_a.offset * 1e3:+.3f} mV, fit {fit_a.rms * 1e6:.1f} uV rms")
-    print(f"path B: gain {fit_b.gain:.6f}, offset {fit_b.offset * 1e3:+.3f} mV, fit {fit_b.rms * 1e6:.1f} uV rms")
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
     figure("mismatch_pct", (fit_a.gain - fit_b.gain) / mean * 100)
+    figure("code_error_lsb", max(abs(error) for error in errors))
+    figure("first_residue_lsb", max(abs(input_referred_lsb(error, [fit_b.gain], VREF)) for error in first))
     figure("cpu_min_per_us", cpu_minutes_per_us([result]), 3)
+    figure("cpu_min", cpu_minutes([result]), 3)
     return 0
 
 

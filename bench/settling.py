@@ -2,94 +2,104 @@
 # ==============================================================================
 # settling.py: residue settling against stretched phases
 # ==============================================================================
-"""Residue error of the stage under its clock generator at 49% duty.
-
-Each listed residue is taken at the sampling path's early-phase fall, or 55 ns after its
-amplify phase starts if that is earlier, and compared with a run whose phase is stretched.
-    python3 bench/settling.py --corner tt
-"""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import SimulationError, bench_parser, bench_setting, crossings, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.macro import FIRST_SAMPLE_EDGE, SETTLING_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.measure import phase_error, sampled_error, single_crossing  # noqa: E402
 
 DUTY = 0.49
 LIMIT_AFTER_START = 55e-9
-STRETCHED = 300e-9
+WINDOW = 2e-9
+STRETCHED = 200e-9
+GAIN = 2.0
 
-# (input, first phase): residues in both paths with full-scale (0.44 V) and mid-scale steps
-CASES = [(0.16, 1), (-0.5512, 3)]
+# A first run takes the frame through h11. The two adjacent phases, one in each path, whose
+# smaller residue step is largest are then compared with a second run in which both are
+# stretched to 200 ns. The error is the largest within 2 ns before the moment taken, 55 ns
+# after the amplify start or the sampling path's early-phase fall, whichever is earlier.
+#
+# The residues of this input swing between +0.2 V and -0.2 V from h3 on, so for thresholds
+# anywhere from 130 to 195 mV two adjacent steps reach at least 81% of the largest that the
+# thresholds allow, and 0.4 V at 150 mV.
+INPUT = 0.55
+LAST_PHASE = 11
 
+# A residue of the stretched run may differ from the first run's by its carried settling
+# error only, far below this; more means that a decision went the other way.
+SAME_DECISIONS = 20e-3
 
 def path_of(phase):
     """Amplifying and sampling paths of h_phase."""
     return ("b", "a") if phase % 2 else ("a", "b")
 
 
-def measure_times(result, frame, phase, vdd):
+def phase_times(result, frame, phase, vdd):
     """Amplify start and sampling instant of h_phase, from the switch phases."""
     waves = result.waves
     time = waves["time"]
     amplify, sampling = path_of(phase)
     begin = result.run.phase_end(frame, phase - 1)
     end = result.run.phase_end(frame, phase)
-    starts = crossings(time, waves[f"v(xcore.conn_{amplify})"], vdd / 2, rising=True)
-    stops = crossings(time, waves[f"v(xcore.top_{sampling})"], vdd / 2, rising=False)
-    start = starts[(starts > begin) & (starts < end)]
-    stop = stops[(stops > end - 10e-9) & (stops < end + 10e-9)]
-    if len(start) != 1 or len(stop) != 1:
-        raise SimulationError(f"h{phase} of frame {frame}: no single amplify start and sampling edge")
-    return start[0], stop[0]
+    start = single_crossing(time, waves[f"v(xcore.conn_{amplify})"], vdd / 2, True, begin, end)
+    sample = single_crossing(time, waves[f"v(xcore.top_{sampling})"], vdd / 2, False, end - 10e-9, end + 10e-9)
+    return start, sample
+
+
+def residue(result):
+    waves = result.waves
+    return waves["time"], waves["v(xcore.outp)"] - waves["v(xcore.outn)"]
 
 
 def main(argv):
-    parser = bench_parser(__doc__, "settling")
+    parser = bench_parser("Residue settling of both paths against stretched phases.", "settling")
+    parser.add_argument("--options", default=SETTLING_OPTIONS, help="ngspice options line of both runs")
     options = parser.parse_args(argv)
     setting = bench_setting(options)
     vdd = setting.vdd
     probes = ["xcore.conn_a", "xcore.conn_b", "xcore.top_a", "xcore.top_b"]
-    inputs = [vin for vin, _ in CASES]
 
-    stretch = {}
-    for frame, (_, phase) in enumerate(CASES):
-        stretch[(frame, phase)] = STRETCHED
-        stretch[(frame, phase + 1)] = STRETCHED
-    normal, slow = run_all([
-        (MacroRun(inputs, vdd, duty=DUTY, name="settling_normal", extra_saves=probes),
-         setting),
-        (MacroRun(inputs, vdd, duty=DUTY, name="settling_stretched", stretch=stretch,
-                  extra_saves=probes), setting),
-    ])
+    first = MacroRun([INPUT], vdd, duty=DUTY, name="settling_normal", extra_saves=probes,
+                     options=options.options, last_edge=FIRST_SAMPLE_EDGE + LAST_PHASE + 1).run(setting)
+    residues = first.residues(0)[:LAST_PHASE + 1]
+    steps = {phase: abs(residues[phase] - residues[phase - 1]) for phase in range(1, LAST_PHASE + 1)}
+    pair = max(range(1, LAST_PHASE), key=lambda phase: min(steps[phase], steps[phase + 1]))
+    phases = [pair, pair + 1]
+
+    stretch = {(0, phase): STRETCHED for phase in phases}
+    slow = MacroRun([INPUT], vdd, duty=DUTY, name="settling_stretched", stretch=stretch, extra_saves=probes,
+                    options=options.options, last_edge=FIRST_SAMPLE_EDGE + phases[-1] + 1).run(setting)
+    for phase in range(phases[-1]):
+        moved = abs(slow.differential(slow.run.phase_end(0, phase)) - residues[phase])
+        if moved > SAME_DECISIONS:
+            raise SimulationError(f"the stretched run's residue r{phase} moved by {moved * 1e3:.1f} mV")
 
     errors = []
     windows = []
-    for frame, (vin, first) in enumerate(CASES):
-        previous_error = 0.0
-        for phase in (first, first + 1):
-            start, sample = measure_times(normal, frame, phase, vdd)
-            windows.append(sample - start)
-            taken = min(sample, start + LIMIT_AFTER_START)
-            _, slow_sample = measure_times(slow, frame, phase, vdd)
+    carried = 0.0
+    for phase in phases:
+        start, sample = phase_times(first, 0, phase, vdd)
+        _, slow_sample = phase_times(slow, 0, phase, vdd)
 
-            # the same distance before each run's sampling edge, so its kick cancels
-            value = normal.differential(taken)
-            final = slow.differential(slow_sample - (sample - taken))
+        # the second phase of the stretched run starts from a settled residue
+        taken = min(sample, start + LIMIT_AFTER_START)
+        error = phase_error(residue(first), residue(slow), sample, slow_sample, taken, WINDOW, carried)
+        carried = GAIN * sampled_error(residue(first), residue(slow), sample, slow_sample, carried)
 
-            # an earlier stretched phase moved this one's start by twice its own error
-            error = (value - final) - 2 * previous_error if phase > first else value - final
-            previous_error = value - final
-            errors.append(abs(error))
-            amplify, _ = path_of(phase)
-            print(f"input {vin:+.4f} V, h{phase} (path {amplify.upper()}): residue {final:+.4f} V, "
-                  f"error {error * 1e3:+.3f} mV, window {(sample - start) * 1e9:.2f} ns")
+        errors.append(abs(error))
+        windows.append(sample - start)
+        amplify, _ = path_of(phase)
+        print(f"h{phase} (path {amplify.upper()}): step {steps[phase]:.3f} V to {residues[phase]:+.4f} V, "
+              f"error {error * 1e3:+.4f} mV, window {(sample - start) * 1e9:.2f} ns")
 
     figure("error_mv", max(errors) * 1e3)
     figure("window_ns", min(windows) * 1e9)
-    figure("cpu_min_per_us", cpu_minutes_per_us([normal, slow]), 3)
+    figure("cpu_min_per_us", cpu_minutes_per_us([first, slow]), 3)
+    figure("cpu_min", cpu_minutes([first, slow]), 3)
     return 0
 
 

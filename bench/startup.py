@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# startup.py: macro start-up from a supply ramp
+# startup.py: macro start-up, CMFB recovery and switch stress
 # ==============================================================================
-"""Time from the start of a 1 us supply ramp to a settled output common mode and charged
-bootstrap capacitors, with the controller running frames from reset.
-
-    python3 bench/startup.py --corner tt
-"""
 
 import sys
 from pathlib import Path
@@ -15,108 +10,151 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import (  # noqa: E402
-    ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices,
-)
-from telcyc.macro import MacroRun, cpu_minutes_per_us  # noqa: E402
+from telcyc.bench import ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices  # noqa: E402
+from telcyc.macro import CLOCK_DELAY, CMFB_CONTROL, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.measure import device_stress, settled_after  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
 RAMP = 1e-6
-FRAMES = 4
-INPUT = 0.2217
-COMMON_MODE_BAND = 10e-3
+VREF = 0.6
+# The SC CMFB holds the output common mode within about 15 mV of 0.8 V through a frame
+COMMON_MODE = 0.8
+COMMON_MODE_BAND = 25e-3
 BOOST_BAND = 0.02
+TRACK_EDGES = 4
 
-# boost capacitor plates of the four bootstrapped switches
-BOOTSTRAPS = ["xcore.xstage.xboot_ap", "xcore.xstage.xboot_an", "xcore.xstage.xboot_bp", "xcore.xstage.xboot_bn"]
-BOOST_PLATES = ("top", "bot")
+# Within 1 mV of full scale both ways, every bootstrapped switch sees 1.1 V and 0.5 V. At
+# exactly full scale the residue sits on the stage's unstable fixed point and runs out to
+# the rails by d12, which would be judged as an unsettled common mode.
+INPUTS = [0.598, -0.598, 0.598]
 
-# nets of the first switch's ports, in the order of its subcircuit line
-WATCHED = "xcore.xstage.xboot_ap"
-WATCHED_PORTS = ["vinp", "xcore.xstage.spa", "xcore.trk", "xcore.trkb", "vdda", "vssa"]
+# The ramp leaves the CMFB control above its settled value and the outputs at ground, which is
+# the state that a control node at the supply gives (checked below). The second run holds the
+# control node at ground through the operating point, which puts the outputs at the supply,
+# and lets go as the clock starts.
+RAMP_COMMON_MODE_MAX = 0.1
+GROUND_COMMON_MODE_MARGIN = 0.3
+SWITCHES = ["xboot_ap", "xboot_an", "xboot_bp", "xboot_bn"]
+SWITCH_PORTS = {
+    "xboot_ap": ["vinp", "xcore.xstage.spa"],
+    "xboot_an": ["vinn", "xcore.xstage.sna"],
+    "xboot_bp": ["vinp", "xcore.xstage.spb"],
+    "xboot_bn": ["vinn", "xcore.xstage.snb"],
+}
 
 
-def watched_devices():
-    """Drain, gate and source nets of every MOSFET in the watched bootstrapped switch."""
+def switch_devices():
+    """Every MOSFET of the four bootstrapped switches, by the macro's node names."""
     ports, devices = subckt_devices(ROOT / "spice" / "bootstrap_switch.spice", "bootstrap_switch")
-    if len(ports) != len(WATCHED_PORTS):
-        raise SimulationError("bootstrap_switch ports changed; update WATCHED_PORTS")
-    outer = dict(zip(ports, WATCHED_PORTS))
+    if ports != ["vin", "vout", "on", "onb", "vdda", "vssa"]:
+        raise SimulationError(f"bootstrap_switch ports are {ports}; the bench maps vin vout on onb vdda vssa")
+    found = []
+    for switch in SWITCHES:
+        outer = dict(zip(ports, SWITCH_PORTS[switch] + ["xcore.trk", "xcore.trkb", "vdda", "vssa"]))
+        inner = f"xcore.xstage.{switch}"
 
-    def net(node):
-        return outer.get(node, f"{WATCHED}.{node}")
+        def net(node):
+            return outer.get(node, f"{inner}.{node}")
 
-    return [(name, net(drain), net(gate), net(source)) for name, drain, gate, source in devices]
-
-
-def largest_device_voltage(waves, devices):
-    """Largest |VGS|, |VGD| or |VDS| of any device over the run (review R8)."""
-    largest = 0.0
-    for _, drain, gate, source in devices:
-        vd, vg, vs = (waves[f"v({node})"] for node in (drain, gate, source))
-        largest = max(largest, np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd)), np.max(np.abs(vd - vs)))
-    return float(largest)
+        found += [(f"{inner}.{name}", net(drain), net(gate), net(source)) for name, drain, gate, source in devices]
+    return found
 
 
-def settled_after(times, values, final, band):
-    """First sample time after which every sample stays within band of final."""
-    outside = np.nonzero(np.abs(values - final) > band)[0]
-    if outside.size == 0:
-        return times[0]
-    if outside[-1] == len(values) - 1:
+def ready_time(result, vdd):
+    """Moment from which the common mode holds 0.8 V and every boost capacitor its charge."""
+    run = result.run
+    waves = result.waves
+    time = waves["time"]
+    samples = np.array(run.edges(run.edge_count())) - 1e-9
+    supply = np.interp(samples, time, waves["v(vdda)"] - waves["v(vssa)"])
+    common = np.interp(samples, time, (waves["v(xcore.outp)"] + waves["v(xcore.outn)"]) / 2)
+    moments = [settled_after(samples, common, COMMON_MODE, COMMON_MODE_BAND)]
+
+    # a boost capacitor is judged while its switch is off, when it is recharged to the supply
+    off = np.interp(samples, time, waves["v(xcore.trk)"]) < supply / 2
+    for switch in SWITCHES:
+        node = f"xcore.xstage.{switch}"
+        voltage = np.interp(samples[off], time, waves[f"v({node}.top)"] - waves[f"v({node}.bot)"])
+        moments.append(settled_after(samples[off], voltage - supply[off], 0.0, BOOST_BAND * vdd))
+    if any(moment is None for moment in moments):
         return None
-    return times[outside[-1] + 1]
+    return max(moments)
+
+
+def first_code_error(result, ready):
+    """Code error of the first conversion whose tracking starts after ready, nominal words."""
+    run = result.run
+    decisions = result.decisions()
+    for frame, vin in enumerate(run.inputs):
+        tracking = run.edge_time(run.sample_edge(frame) - TRACK_EDGES)
+        if tracking >= ready:
+            code = reconstruct(decisions[frame], 0x8000, 0x8000)
+            print(f"{run.name}: frame {frame} tracks from {tracking * 1e6:.2f} us, "
+                  f"code {code}, ideal {ideal_code(vin, VREF)}")
+            return abs(code - ideal_code(vin, VREF))
+    raise SimulationError(f"{run.name}: no conversion starts after ready within the run")
+
+
+def stress(result, devices):
+    """Largest device voltage over the supply in the four switches, and the largest voltage."""
+    probes = [(name, f"v({drain})", f"v({gate})", f"v({source})") for name, drain, gate, source in devices]
+    return device_stress(result.waves, probes, "v(vdda)", "v(vssa)")
 
 
 def main(argv):
-    parser = bench_parser(__doc__, "startup")
+    parser = bench_parser("Start-up from a supply ramp and CMFB recovery from both rails.", "startup")
     options = parser.parse_args(argv)
     setting = bench_setting(options)
     vdd = setting.vdd
 
-    plates = [f"{switch}.{plate}" for switch in BOOTSTRAPS for plate in BOOST_PLATES]
-    devices = watched_devices()
-    nets = sorted({node for device in devices for node in device[1:]} - set(plates) - {"xcore.trk", "vdda"})
-    run = MacroRun([INPUT] * FRAMES, vdd, supply_ramp=RAMP, name="startup",
-                   extra_saves=plates + ["xcore.trk", "vdda"] + nets)
-    result = run.run(setting)
-    waves = result.waves
-    time = waves["time"]
+    devices = switch_devices()
+    nodes = sorted({node for device in devices for node in device[1:]} | {"vdda", "vssa", "xcore.trk"})
+    plates = [f"xcore.xstage.{switch}.{plate}" for switch in SWITCHES for plate in ("top", "bot")]
+    saves = sorted(set(nodes + plates + [CMFB_CONTROL]))
+    ramp, recovery = run_all([
+        (MacroRun(INPUTS, vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves), setting),
+        (MacroRun(INPUTS, vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
+    ])
 
-    # Samples at every clock edge after the ramp
-    edges = np.array(run.edges(run.edge_count()))
-    samples = edges - 1e-9
-    last_frame = samples >= run.sample_time(FRAMES - 1)
+    # the ramp must have left the outputs at ground
+    waves = ramp.waves
+    control = np.interp(RAMP, waves["time"], waves[f"v({CMFB_CONTROL})"])
+    common = np.interp(RAMP, waves["time"], (waves["v(xcore.outp)"] + waves["v(xcore.outn)"]) / 2)
+    print(f"startup_ramp: CMFB control {control:.3f} V, output common mode {common:.3f} V at the end of the ramp")
+    if common > RAMP_COMMON_MODE_MAX:
+        raise SimulationError(f"the ramp left the output common mode at {common:.3f} V, not at ground, "
+                              "so the recovery from the top of the control range is not shown")
 
-    common = np.interp(samples, time, (waves["v(xcore.outp)"] + waves["v(xcore.outn)"]) / 2)
-    end = run.stop_time()
-    common_ready = settled_after(samples, common, np.mean(common[last_frame]), COMMON_MODE_BAND)
+    # and the control node at ground must have put them at the supply
+    waves = recovery.waves
+    common = np.interp(CLOCK_DELAY, waves["time"], (waves["v(xcore.outp)"] + waves["v(xcore.outn)"]) / 2)
+    print(f"startup_ground: output common mode {common:.3f} V as the clock starts")
+    if common < vdd - GROUND_COMMON_MODE_MARGIN:
+        raise SimulationError(f"with the CMFB control at ground the output common mode is {common:.3f} V, "
+                              "not at the supply")
 
-    # a boost capacitor is judged while its switch is off, when it is being recharged
-    off = np.interp(samples, time, waves["v(xcore.trk)"]) < vdd / 2
-    boost_ready = []
-    for switch in BOOTSTRAPS:
-        voltage = np.interp(samples[off], time, waves[f"v({switch}.top)"] - waves[f"v({switch}.bot)"])
-        final = np.mean(voltage[last_frame[off]])
-        boost_ready.append(settled_after(samples[off], voltage, final, BOOST_BAND * final))
-        print(f"{switch.split('.')[-1]}: boost capacitor {final:.3f} V")
+    readies = []
+    code_errors = []
+    for result in (ramp, recovery):
+        ready = ready_time(result, vdd)
+        if ready is None:
+            raise SimulationError(f"{result.run.name}: common mode or boost capacitors never settle")
+        print(f"{result.run.name}: ready {ready * 1e6:.3f} us")
+        readies.append(ready)
+        code_errors.append(first_code_error(result, ready))
 
-    moments = [common_ready] + boost_ready
-    if any(moment is None for moment in moments):
-        print(f"not settled within the {end * 1e6:.2f} us run; ready is taken as the run's end")
-        ready = end
-    else:
-        ready = max(moments)
-    print(f"common mode {np.mean(common[last_frame]):.4f} V")
+    # The second run starts from an operating point, which leaves the boost capacitors with
+    # whatever charge it finds, so the switches are judged on the ramp and its conversions.
+    excess, largest, worst = stress(ramp, devices)
+    print(f"largest device voltage over the supply at {worst}")
 
-    decisions = result.decisions()
-    for frame, frame_decisions in enumerate(decisions):
-        code = reconstruct(frame_decisions, 0x8000, 0x8000)
-        print(f"frame {frame}: code {code}, ideal {ideal_code(INPUT)} with nominal words")
-
-    figure("ready_us", ready * 1e6)
-    figure("vmax_device_v", largest_device_voltage(waves, devices))
-    figure("cpu_min_per_us", cpu_minutes_per_us([result]), 3)
+    figure("ready_us", readies[0] * 1e6)
+    figure("recovery_us", readies[1] * 1e6)
+    figure("first_code_error_lsb", max(code_errors))
+    figure("excess_mv", max(excess, 0.0) * 1e3)
+    figure("vmax_device_v", largest)
+    figure("cpu_min_per_us", cpu_minutes_per_us([ramp, recovery]), 3)
+    figure("cpu_min", cpu_minutes([ramp, recovery]), 3)
     return 0
 
 
