@@ -157,6 +157,10 @@ foreach j np nn pp pn
   set pmmin_s = "$&pmmin"
 end
 echo "phase_margin_deg = $pmmin_s"
+
+* CPU seconds of this ngspice process, for the simulation budget
+set dol = "$"
+shell ps --no-headers -o cputimes -p $dol{PPID} | xargs echo cpu_s =
 .endc
 
 .end

@@ -141,6 +141,10 @@ end
 echo "phase_margin_deg = $pmmin_s"
 let fcmin_mhz = fcmin/1e6
 echo "crossover_mhz = $&fcmin_mhz"
+
+* CPU seconds of this ngspice process, for the simulation budget
+set dol = "$"
+shell ps --no-headers -o cputimes -p $dol{PPID} | xargs echo cpu_s =
 .endc
 
 .end

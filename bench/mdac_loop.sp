@@ -190,6 +190,10 @@ end
 if count = 9
   echo "phase_margin_deg = $&worst"
 end
+
+* CPU seconds of this ngspice process, for the simulation budget
+set dol = "$"
+shell ps --no-headers -o cputimes -p $dol{PPID} | xargs echo cpu_s =
 .endc
 
 .end

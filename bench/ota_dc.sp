@@ -115,6 +115,10 @@ echo "gain_min_db = $&gain_min_db"
 echo "gain_mid_db = $&gain_mid_db"
 echo "swing_v = $&swing_v"
 echo "vcm_out_v = $&vcm_out"
+
+* CPU seconds of this ngspice process, for the simulation budget
+set dol = "$"
+shell ps --no-headers -o cputimes -p $dol{PPID} | xargs echo cpu_s =
 .endc
 
 .end
