@@ -48,7 +48,8 @@ plots: build/gds/cap_array.gds
 # Block benches at the crossing corners (outside CI)
 # ------------------------------------------------------------------------------
 
-crossings: $(STAMP)
+crossings: $(STAMP) layout
+	signoff extract signoff/cap_array.toml cap_array
 	$(VPY) -m telcyc.crossings
 
 # ------------------------------------------------------------------------------
