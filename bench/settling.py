@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
-from telcyc.macro import FIRST_SAMPLE_EDGE, SETTLING_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.macro import FIRST_SAMPLE_EDGE, FINE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
 from telcyc.measure import phase_error, sampled_error, single_crossing  # noqa: E402
 
 DUTY = 0.49
@@ -57,7 +57,7 @@ def residue(result):
 
 def main(argv):
     parser = bench_parser("Residue settling of both paths against stretched phases.", "settling")
-    parser.add_argument("--options", default=SETTLING_OPTIONS, help="ngspice options line of both runs")
+    parser.add_argument("--options", default=FINE_OPTIONS, help="ngspice options line of both runs")
     options = parser.parse_args(argv)
     setting = bench_setting(options)
     vdd = setting.vdd

@@ -11,15 +11,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices  # noqa: E402
-from telcyc.macro import CLOCK_DELAY, CMFB_CONTROL, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.macro import (  # noqa: E402
+    CLOCK_DELAY, CMFB_CONTROL, FINE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all,
+)
 from telcyc.measure import device_stress, settled_after  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
 RAMP = 1e-6
 VREF = 0.6
-# The SC CMFB holds the output common mode within about 15 mV of 0.8 V through a frame
+# The output common mode must hold 0.8 V within 50 mV, half of the 0.1 V that the headroom
+# budget leaves to each device's saturation edge at full swing.
 COMMON_MODE = 0.8
-COMMON_MODE_BAND = 25e-3
+COMMON_MODE_BAND = 50e-3
 BOOST_BAND = 0.02
 TRACK_EDGES = 4
 
@@ -112,7 +115,8 @@ def main(argv):
     plates = [f"xcore.xstage.{switch}.{plate}" for switch in SWITCHES for plate in ("top", "bot")]
     saves = sorted(set(nodes + plates + [CMFB_CONTROL]))
     ramp, recovery = run_all([
-        (MacroRun(INPUTS, vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves), setting),
+        (MacroRun(INPUTS, vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves, options=FINE_OPTIONS),
+         setting),
         (MacroRun(INPUTS, vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
     ])
 
@@ -144,7 +148,8 @@ def main(argv):
         code_errors.append(first_code_error(result, ready))
 
     # The second run starts from an operating point, which leaves the boost capacitors with
-    # whatever charge it finds, so the switches are judged on the ramp and its conversions.
+    # whatever charge it finds, so the switches are judged on the ramp and its conversions,
+    # which run at the tolerance that edge kicks of a few mV need.
     excess, largest, worst = stress(ramp, devices)
     print(f"largest device voltage over the supply at {worst}")
 

@@ -58,6 +58,12 @@ xkg   ctl   gate  bot   vssa  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145
 xkc   ctl   vdda  knee  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xkn   knee  onf   bot   vssa  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
+* About 10 fF on knee, which is otherwise under 2 fF and floats while off.
+* It divides down the onf and ctl edges, and it keeps the node in the time
+* step control of the whole-macro runs, which at reltol 5e-4 left the bare
+* node anywhere up to 2.2 V.
+xck   knee  vssa  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
 * The gate is discharged into the bottom plate, never into vssa, so xgc sees
 * at most the capacitor's voltage. 2 and 3 um sink about ten times what xtop
 * supplies at ss_cold, so the discharge wins at turn-off.
