@@ -76,9 +76,8 @@ names a row not yet built refers to the pending list.
        can meet.
      - Minor
      - VGS, VGD and VDS of every device at most 1.98 V.
-     - The startup bench prints vmax_device_v of a bootstrapped switch in the macro, from
-       the supply ramp through four frames, and the project's row bootstrap_voltage holds
-       it to 1.98 V. It is missed at ff_hot (2.06 V) and stands on the pending list.
+     - The rule was restated after the first cut (case C1 below). The project's row
+       bootstrap_voltage holds the excess over the supply to 10 mV.
    * - R9
      - With 160 uA of tail and 1.71 pF of load the slew rate was 94 V/us at the cap-high
        corners.
@@ -120,3 +119,123 @@ it stands.
      - The project's row sequencer: its testbench holds start low for several frames and
        raises it just before and just after h12 begins. The planted fault
        start_read_late must fail it.
+
+3. Findings on the first cut
+============================
+
+The first cut was read against the specification, with one mdac_loop run at ss_cold and
+mutations of the controller and of the Python measurements. The table below gives each case,
+its severity, the fix and the bench, row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The bootstrapped switch put the full supply across xkn, xkp and xchg, so the 80 mV
+       undershoot of the boost capacitor's bottom plate at turn-on gave 2.06 V at ff_hot. The
+       rule of R8 could not be met at ff_hot by any switch, because a clocked gate already sees
+       the whole 1.98 V supply.
+     - Serious
+     - The rule is now the largest excess of any \|VGS\|, \|VGD\| or \|VDS\| over the supply at
+       that instant (vdda − vssa), at most 10 mV, with the absolute largest voltage printed
+       beside it. The switch was reworked so that every boosted node stays between the two
+       capacitor plates: the gate discharges into the bottom plate through a cascode, the ctl
+       pull-down has a cascode too, the bottom plate is held at ground until the gate is up,
+       and poly resistors filter the drivers' 40 to 80 mV overshoot from on and onb.
+     - Row bootstrap_voltage (startup.excess_mv) at every corner, over all four switches with
+       each input at 0.5 V and 1.1 V, through the supply ramp and three conversions of the
+       ramp run. Rows bootstrap_excess, bootstrap_ron and bootstrap_off judge the switch
+       alone from its drivers. Both excess rows are still missed and stand on the pending
+       list: before the CMFB settles, a sampling path's floating bottom plates are kicked up
+       to 0.28 V over the supply at tt, and at ss_cold the bottom plate of the boost capacitor
+       is released in the gap in the middle of tracking (22 mV).
+   * - C2
+     - Settling and path gains moved with the simulator's tolerances by as much as the
+       figures themselves: 0.008 mV of settling error at ss_cold against 0.166 mV at tt, and
+       path gains 0.02% to 0.03% apart between two runs at tt.
+     - Serious
+     - A tolerance study (the note on simulator tolerances) fixed reltol 1e-4 for settling
+       and the start-up ramp, and reltol 1e-4 with chgtol 3e-14 for path gains. Settling is taken over a 2 ns window before the moment judged, in both paths,
+       at their largest residue steps, with the error that the earlier stretched phase leaves
+       taken out.
+     - Rows residue_settling and path_gain_mismatch. The study's runs are named in its note.
+   * - C3
+     - startup judged the common mode and the boost capacitors against the run's own final
+       values, so a common mode stuck at the supply was ready at the first sample.
+     - Serious
+     - The common mode is judged against 0.8 V and each boost capacitor against the supply at
+       that instant. A second run starts with the CMFB control node at ground, and the first
+       conversion that starts after ready must be within the convert row's 4 LSB.
+     - Rows startup, cmfb_recovery and startup_first_code at every corner. Tests of
+       settled_after with a stuck value.
+   * - C4
+     - The residue fit gave each decision its own level while the reconstruction assumes
+       levels of exactly d·(G − 1)·Vref, and r1 of path B was never compared with anything.
+     - Moderate
+     - path_gain prints V(+1), V(0) and V(−1) of each path, their distance from d·(1 − G)·Vref
+       with the reference as both paths deliver it, referred to the input in LSB, and r1
+       against path B's fit applied to path A's copy of the input.
+     - Tests test_level_errors_known_answer, test_level_error_referred_to_the_input and
+       test_first_residue_error_is_the_sampling_offset.
+   * - C5
+     - The sequencer testbench could not see the launch edge of an enable and looked for
+       unknown outputs only inside reset, so enables moved to the wrong edge, or decision
+       registers left without reset, passed.
+     - Serious
+     - The testbench checks each enable just after the edge that opens its phase and requires
+       its last change at least 1 ns before that edge, checks every output for unknown values
+       at every edge after reset is released, asserts reset in the middle of a marked frame,
+       checks that valid is one clock wide and that raw changes only at the edge that ends h12.
+       The port table states that raw changes once a frame, also for frames that are not
+       marked.
+     - Row sequencer. Mutants that launch run1 or all phi1 enables on the rising edge, launch
+       run2 and track2 on the falling edge, or drop the reset of the decision registers, each
+       fail it (run by hand, not kept as faults).
+   * - C6
+     - The measurements that the benches compute had no known-answer tests.
+     - Serious
+     - The measurements moved to telcyc/measure.py: crossings, decision delays, settled_after,
+       the settling error with its carried correction, offset and gain error, power and
+       device stress.
+     - tests/test_measure.py: synthetic waveforms with known answers, both edge directions,
+       both orders of unequal values, signs, and missing, truncated or NaN inputs.
+   * - C7
+     - fit_path took a NaN residue and returned a NaN gain, word_from_gain was pinned only at
+       G = 2, the mirror test never swapped words, and tests/test_controller.py ran the
+       sequencer row a second time.
+     - Moderate
+     - fit_path refuses values that are not numbers. The word tests pin G = 1.994 and 2.006,
+       and the mirror tests swap paths and words. tests/test_controller.py is removed.
+     - test_nan_residue_fails, test_word_from_gain_known_answers, test_swapped_paths_swap_the_words,
+       test_swapped_paths_need_swapped_words.
+   * - C8
+     - README figures came from design runs with no committed deck (slew, loaded GBW, OTA
+       power, the tolerance shift), and NumPy was not pinned although np.trapezoid needs 2.
+     - Moderate
+     - Those figures are dropped from the README, and the tolerance figures now come from
+       the study's runs. NumPy is pinned at 2 or later.
+     - README and pyproject.toml.
+   * - C9
+     - bench/clock_gen.sp and bench/bootstrap.sp were configured but judged nothing, and
+       bootstrap.sp and ota_dc.sp drove switch phases from behavioural sources.
+     - Moderate
+     - clock_gen judges the gap (1.5 to 4 ns) and the decision margin (0.3 ns) as rows, with
+       the real switches as its load. bootstrap.sp takes its phases from the clock generator's
+       line drivers and judges the switch's excess voltage, on-resistance and turn-off. ota_dc
+       drives the CMFB phases through the same drivers, and the loop decks feed every static
+       phase through the drivers' 500 ohm.
+     - Rows clock_gap_min, clock_gap_max, decide_margin, bootstrap_excess, bootstrap_ron and
+       bootstrap_off.
+   * - C10
+     - About a quarter of the comments were bare labels, bench files opened with docstrings
+       that listed options and steps, tables.py held dead code, and startup referred to the
+       review.
+     - Minor
+     - The touched files were mended.
+     - Reading.

@@ -1,0 +1,158 @@
+======================================
+Simulator tolerances of the macro runs
+======================================
+
+Every whole-macro run is a transient of 749 MOSFETs, with the controller in Icarus through
+d_cosim. This note gives the tolerances that the command benches use, the runs that chose
+them, and what they cost. All figures are schematic figures, from runs by hand of the benches
+named below (``python3 bench/NAME.py --corner CORNER --options "..."``), which read every
+block from its schematic, the capacitor array included.
+
+1. Where the time goes
+======================
+
+A run of two conversions at tt (2.45 us) was profiled with ngspice's rusage at reltol 5e-4.
+It took 9,773 time points, of which 26% were rejected, and 4.3 Newton iterations a point.
+The matrix load took 75% of the CPU time and the factorisation 12%. The clock generator
+holds 510 of the 749 MOSFETs, and 85% of the accepted time points lie within 8 ns after a
+clock edge, where its gates switch one after the other. Between edges the step is 2 ns.
+
+The steps at the edges are set by the truncation-error control on small charges, so chgtol
+is the useful lever. Raising it from 1e-14 to 3e-14 C cut the CPU time of a run by about a
+third, and raising it to 1e-13 C halved it but left residues 0.65 mV rms off their fit.
+Device bypass saved about 10% and moved path B's gain by 0.01%. Gear integration was 60%
+slower. A looser trtol (35) at reltol 1e-4 moved the gains by 0.03%, while a tighter one
+(1.4) at reltol 5e-4 held them within 0.003% of the reference but cost as much as reltol
+1e-4. The truncation error, not the Newton tolerance, therefore sets the accuracy of a
+residue.
+
+2. Path gains
+=============
+
+path_gain was run at tt and ss_hot at reltol 2.5e-5 as the reference, and at the two
+settings that the benches use. The table below gives the gains of each run and the CPU
+minutes per simulated microsecond, with the machine loaded by about six other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options
+     - Gain A
+     - Gain B
+     - Fit (uV rms)
+     - CPU min/us
+   * - tt
+     - reltol 2.5e-5
+     - 2.000056
+     - 2.000120
+     - 3.7, 5.1
+     - 5.56
+   * - tt
+     - reltol 1e-4, chgtol 3e-14
+     - 2.000123
+     - 1.999969
+     - 12.2, 5.3
+     - 2.89
+   * - tt
+     - reltol 5e-4, chgtol 3e-14
+     - 2.000407
+     - 2.000713
+     - 77, 107
+     - 1.65
+   * - ss_hot
+     - reltol 2.5e-5
+     - 2.000045
+     - 2.000165
+     - 4.4, 4.7
+     - 5.46
+   * - ss_hot
+     - reltol 1e-4, chgtol 3e-14
+     - 1.999969
+     - 2.000041
+     - 13.9, 15.9
+     - 2.85
+
+At reltol 1e-4 and chgtol 3e-14 every gain lies within 0.008% of the reference, so the
+path gain mismatch moves by at most 0.011%, a third of its sigma over mismatch (about 0.03%).
+An earlier pair of runs at reltol 1e-4 with the default chgtol held the gains within 0.002%
+of the reference at both corners, at about 3.8 CPU minutes per microsecond. The chgtol of
+3e-14 was kept for the residue benches to save about 35 CPU minutes of each CI run. At
+reltol 5e-4 the gains move by up to 0.03%, as much as the mismatch itself, so that setting
+is used only where codes, delays and power are judged.
+
+3. Settling
+===========
+
+settling was run at tt and ss_hot at reltol 2.5e-5 and at the residue benches' setting. The
+table below gives the error of each measured phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options
+     - Path A (mV)
+     - Path B (mV)
+     - CPU min/us
+   * - tt
+     - reltol 2.5e-5
+     - -0.0126 (h4)
+     - +0.0085 (h5)
+     - 5.20
+   * - tt
+     - reltol 1e-4
+     - -0.0129 (h4)
+     - -0.0006 (h5)
+     - 3.63
+   * - tt
+     - reltol 1e-4, chgtol 3e-14
+     - -0.0176 (h4)
+     - -0.0382 (h5)
+     - 2.73
+   * - ss_hot
+     - reltol 2.5e-5
+     - -0.0107 (h4)
+     - +0.0104 (h5)
+     - 4.92
+   * - ss_hot
+     - reltol 1e-4
+     - -0.0136 (h4)
+     - -0.0043 (h5)
+     - 3.51
+   * - ss_hot
+     - reltol 1e-4, chgtol 3e-14
+     - -0.0204 (h4)
+     - +0.1159 (h5)
+     - 2.69
+
+At reltol 1e-4 with the default chgtol each error lies within 0.015 mV of the reference,
+3% of the 0.5 mV limit, so the figure has converged. With chgtol 3e-14 the error of path B
+moved by 0.1 mV at ss_hot, because the second phase carries twice the error of the first
+one's sampled residue, so settling keeps the default chgtol. The first cut's single-instant
+figure at reltol 5e-4 (0.166 mV at tt and 0.008 mV at ss_cold) was set by the tolerance,
+not by the circuit.
+
+4. Settings
+===========
+
+The settings chosen are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Options
+     - CPU min/us in CI
+   * - settling
+     - reltol 1e-4
+     - CI_SETTLING
+   * - path_gain
+     - reltol 1e-4, chgtol 3e-14
+     - CI_RESIDUE
+   * - convert, startup
+     - reltol 5e-4, chgtol 3e-14
+     - CI_CODE
+
+Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
+it to 1 for the whole circuit.
