@@ -12,15 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
 from telcyc.macro import RESIDUE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct, word_from_gain  # noqa: E402
-from telcyc.residue import (  # noqa: E402
-    ResidueError, first_residue_errors, fit_paths, input_referred_lsb, level_errors,
-)
+from telcyc.residue import first_residue_errors, fit_paths, input_referred_lsb, level_errors  # noqa: E402
 
 VREF = 0.6
 
 # Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, each at a code centre.
 # Each path takes all three decisions for any thresholds from 125 to 190 mV, so that its gain
-# and its three levels can be fitted.
+# and its three levels can be fitted; a die whose thresholds lie further out fits fewer levels.
 INPUTS = [0.16465, -0.15762]
 
 def main(argv):
@@ -33,13 +31,13 @@ def main(argv):
     frames = result.residue_frames()
     fit_a, fit_b = fit_paths(frames)
 
-    # Levels against d (1 - G) Vref, with the reference that both paths deliver on average,
-    # seen at the input behind the gains before them
-    reference = (fit_a.reference + fit_b.reference) / 2
-    if not math.isfinite(reference):
-        raise ResidueError("a path took no +1 or no -1 decision, so its reference can't be fitted")
-    print(f"reference as delivered {reference * 1e3:.3f} mV, path A {fit_a.reference * 1e3:.3f} mV, "
-          f"path B {fit_b.reference * 1e3:.3f} mV")
+    # Levels against d (1 - G) Vref, with the reference that the paths deliver on average, seen
+    # at the input behind the gains before them. A path that took no +1 or no -1 decision on
+    # this die's thresholds gives no reference of its own.
+    delivered = [fit.reference for fit in (fit_a, fit_b) if math.isfinite(fit.reference)]
+    reference = sum(delivered) / len(delivered) if delivered else VREF
+    print(f"reference {reference * 1e3:.3f} mV, " + ("as delivered" if delivered else "nominal") +
+          f"; path A {fit_a.reference * 1e3:.3f} mV, path B {fit_b.reference * 1e3:.3f} mV")
     for name, fit, before in (("A", fit_a, [fit_b.gain, fit_a.gain]), ("B", fit_b, [fit_b.gain])):
         errors = level_errors(fit, reference)
         levels = ", ".join(f"V({value:+d}) {fit.levels[value] * 1e3:+.3f} mV "
@@ -47,22 +45,29 @@ def main(argv):
                            for value in sorted(fit.levels, reverse=True))
         print(f"path {name}: gain {fit.gain:.6f}, fit {fit.rms * 1e6:.1f} uV rms, {levels}")
     first = first_residue_errors(frames, fit_b)
-    print("r1 against path A's copy of the input: " + ", ".join(f"{error * 1e3:+.3f} mV" for error in first))
+    if first.size:
+        print("r1 against path A's copy of the input: " + ", ".join(f"{error * 1e3:+.3f} mV" for error in first))
+    else:
+        print("r1 not compared: path B has no fitted level for any frame's d1")
 
-    # Codes of this die with its own words
+    # Codes of this die with its own words. The OTA's offset under mismatch moves both codes
+    # alike; it is reported untrimmed, and the code error is judged around it.
     word_a, word_b = word_from_gain(fit_a.gain), word_from_gain(fit_b.gain)
     errors = []
     for vin, (_, decisions) in zip(INPUTS, frames):
         code = reconstruct(decisions, word_a, word_b)
         errors.append(code - ideal_code(vin, VREF))
         print(f"input {vin:+.4f} V: code {code}, ideal {ideal_code(vin, VREF)}")
+    offset = sum(errors) / len(errors)
 
     mean = (fit_a.gain + fit_b.gain) / 2
     figure("gain_a", fit_a.gain, 7)
     figure("gain_b", fit_b.gain, 7)
     figure("mismatch_pct", (fit_a.gain - fit_b.gain) / mean * 100)
-    figure("code_error_lsb", max(abs(error) for error in errors))
-    figure("first_residue_lsb", max(abs(input_referred_lsb(error, [fit_b.gain], VREF)) for error in first))
+    figure("code_error_lsb", max(abs(error - offset) for error in errors))
+    figure("offset_lsb", offset)
+    if first.size:
+        figure("first_residue_lsb", max(abs(input_referred_lsb(error, [fit_b.gain], VREF)) for error in first))
     figure("cpu_min_per_us", cpu_minutes_per_us([result]), 3)
     figure("cpu_min", cpu_minutes([result]), 3)
     return 0

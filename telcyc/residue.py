@@ -104,15 +104,14 @@ def first_residue_errors(frames, fit_b):
     """r1 against path B's fit applied to r0, path A's held copy of the input.
 
     r1 comes from path B's own sample, so this is the difference between the two paths'
-    input samples, times G.
+    input samples, times G. A frame whose d1 took a value that path B never took later has
+    no level to compare with and is left out.
     """
     errors = []
     for residues, decisions in frames:
-        if decisions[0] not in fit_b.levels:
-            raise ResidueError(f"path B has no fitted level for d1 = {decisions[0]}")
-        predicted = fit_b.gain * residues[0] + fit_b.levels[decisions[0]]
-        errors.append(residues[1] - predicted)
+        if decisions[0] in fit_b.levels:
+            errors.append(residues[1] - fit_b.gain * residues[0] - fit_b.levels[decisions[0]])
     errors = np.array(errors, dtype=float)
-    if errors.size == 0 or not np.all(np.isfinite(errors)):
-        raise ResidueError("no finite first residue to compare")
+    if not np.all(np.isfinite(errors)):
+        raise ResidueError("a first residue is not a number")
     return errors

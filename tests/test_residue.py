@@ -143,3 +143,13 @@ def test_first_residue_error_is_the_sampling_offset():
     errors = first_residue_errors(frames, fit_b)
     # r0 reads 0.3 mV high, so path B's fit predicts r1 that much times G too high
     assert errors == pytest.approx(-1.997 * 3e-4, abs=1e-9)
+
+
+def test_first_residue_skips_a_decision_path_b_never_took():
+    frames = [stage_frame(vin, 2.002, 1.997, hold_offset=3e-4) for vin in INPUTS]
+    _, fit_b = fit_paths(frames)
+    fit_b.levels.pop(frames[0][1][0])
+    errors = first_residue_errors(frames, fit_b)
+    kept = [frame for frame in frames if frame[1][0] in fit_b.levels]
+    assert len(errors) == len(kept) < len(frames)
+    assert errors == pytest.approx(-1.997 * 3e-4, abs=1e-9)
