@@ -169,9 +169,13 @@ its severity, the fix and the bench, row or test that covers it.
      - startup judged the common mode and the boost capacitors against the run's own final
        values, so a common mode stuck at the supply was ready at the first sample.
      - Serious
-     - The common mode is judged against 0.8 V and each boost capacitor against the supply at
-       that instant. A second run starts with the CMFB control node at ground, and the first
-       conversion that starts after ready must be within the convert row's 4 LSB.
+     - The common mode is judged against 0.8 V (within 50 mV) and each boost capacitor against
+       the supply at that instant. The supply ramp leaves the outputs at ground, the state that
+       a control node at the supply gives, and the bench fails if it does not. A second run
+       starts with the CMFB control node at ground, which puts the outputs at the supply. In
+       both runs the first conversion that starts after ready must be within the convert
+       row's 4 LSB. The control node is not started at the supply itself, to keep two runs a
+       corner.
      - Rows startup, cmfb_recovery and startup_first_code at every corner. Tests of
        settled_after with a stuck value.
    * - C4

@@ -136,7 +136,10 @@ not by the circuit.
 4. Settings
 ===========
 
-The settings chosen are given in the table below.
+The settings chosen are given in the table below, with the CPU minutes per simulated
+microsecond that their runs cost in the CI run of commit a6d415c, with every core loaded.
+The supply ramp run of startup judges edge kicks of a few mV on the bootstrapped switches,
+which at reltol 5e-4 came out 25 to 50 mV wrong, so it runs at reltol 1e-4 as well.
 
 .. list-table::
    :header-rows: 1
@@ -144,15 +147,15 @@ The settings chosen are given in the table below.
    * - Benches
      - Options
      - CPU min/us in CI
-   * - settling
+   * - settling, and the supply ramp run of startup
      - reltol 1e-4
-     - CI_SETTLING
+     - 3.7 to 3.9
    * - path_gain
      - reltol 1e-4, chgtol 3e-14
-     - CI_RESIDUE
-   * - convert, startup
+     - 2.9 to 3.0
+   * - convert, and the CMFB recovery run of startup
      - reltol 5e-4, chgtol 3e-14
-     - CI_CODE
+     - 1.5 to 1.6
 
 Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
 it to 1 for the whole circuit.

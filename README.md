@@ -34,6 +34,10 @@ with P0 = 1 and Pk = Pk−1·w of the path that formed residue k (path B for odd
 w = 1/G in unsigned Q0.16. Python's reconstruction (telcyc/reconstruct.py) carries D to 20
 fractional bits.
 
+The capacitor array (layout/cap_array.py) is drawn as sixteen 0.25 pF MIM units in a
+common-centroid placement inside a ring of dummies, with the summing nodes on met4 and met5
+straps of equal length and crossings. Its plot is doc/plots/cap_array.png.
+
 ## 2. Ports
 
 The macro ports are listed in the table below.
@@ -46,103 +50,166 @@ The macro ports are listed in the table below.
 | vrefp, vrefn | input | 1.1 V and 0.5 V |
 | ibias | input | 10 uA into a diode-connected NMOS |
 | clk | input | 8 MHz, duty 50 ± 1% |
-| run1, hold1, track1 | input | enables of the phi1 switches, launched on the falling edge |
-| run2, track2 | input | enables of the phi2 switches, launched on the rising edge |
+| run1, hold1, track1 | input | enables of the phi1 switches, launched on the falling edge, settled at least 1 ns before the rising edge that opens their phase |
+| run2, track2 | input | enables of the phi2 switches, launched on the rising edge, settled at least 1 ns before the falling edge that opens their phase |
 | dec_hi, dec_lo | output | frozen decision of the running phase, changing one gap after each clock edge |
 
-The controller (rtl/telcyc_ctrl.sv) runs frames continuously from reset. It reads start at the
-beginning of h12, which marks the sample closed at the end of h15 as wanted, and pulses valid for
-one clock with raw[23:0] (d1 in raw[23:22], each decision as {hi, lo}) only for marked frames.
+The controller (rtl/telcyc_ctrl.sv) runs frames continuously from reset. Its ports are listed
+in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | input | the macro's clock, and an asynchronous reset that clears every register |
+| start | input | read as h12 begins; marks the sample that closes at the end of h15 |
+| dec_hi, dec_lo | input | the macro's decision pins, captured on the edge that ends each phase |
+| run1, hold1, track1, run2, track2 | output | the macro's enables |
+| raw[23:0] | output | d1 to d12 of the last frame, d1 in raw[23:22], each decision as {hi, lo}; changes once a frame, at the falling edge that ends h12, also for frames that start did not mark |
+| valid | output | one clock high from that edge, only for marked frames |
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1c8eec7
-(2026-12-20, 8 cores), the run that ended in SIGNOFF OPEN. All of them are schematic figures: every block is simulated from its SPICE netlist with estimated
-wire loads, and no layout has been extracted yet. A row marked extracted in the specification
-(loop phase margin, residue settling, path gain mismatch) is therefore met on the schematic
-only, and stays to be shown on the extracted capacitor array.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c080fa
+(2026-12-21, 8 cores), which ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the
+capacitor array. The capacitor array is simulated as extracted from its layout (wiring
+capacitance included) and every other block from its schematic with estimated wire loads,
+so the three rows that the specification judges on the extracted array (loop phase margin,
+residue settling, path gain mismatch) are judged on it.
 
-The rows of the specification that have a transistor-level bench are given in the table below.
+The rows of the specification and the project's rows judged at every corner are given in the
+table below. A figure in bold is missed and stands on the pending list.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | ota_gain: OTA DC gain over ±0.6 V (dB) | ≥ 66 | 92.6 | 94.0 | 89.8 | 89.5 |
-| loop_phase_margin: MDAC loop, amplify and hold (deg) | ≥ 60 | 69.0 | 65.0 | 66.2 | 69.1 |
-| residue_settling: error at the sampling instant (mV) | ≤ 0.5 | 0.166 | 0.008 | 0.064 | 0.053 |
+| loop_phase_margin: MDAC loop, amplify and hold (deg) | ≥ 60 | 69.3 | 66.4 | 66.7 | 68.9 |
+| residue_settling: largest error over 2 ns before the sampling instant (mV) | ≤ 0.5 | 0.005 | 0.040 | 0.006 | 0.016 |
 | convert_typical, convert_corners: largest code error (LSB) | ≤ 4 | 1 | 1 | 1 | 1 |
 | cm_phase_margin: SC CMFB loop (deg) | ≥ 45 | 85.8 | 82.7 | 84.4 | 85.6 |
 | boost_phase_margin: smallest gain-boost loop (deg) | ≥ 45 | 56.0 | 59.9 | 57.4 | 53.6 |
-| startup: supply ramp to settled common mode and boost capacitors (us) | ≤ 5 | 2.25 | 2.44 | 2.44 | 2.07 |
-| power: supplies, references and bias at 1 MS/s (mW) | ≤ 3 | 1.09 | | | |
-| bootstrap_voltage: largest device voltage in a bootstrapped switch (V) | ≤ 1.98 | 1.93 | 1.81 | 1.76 | **2.06** |
+| startup: supply ramp to a common mode within 50 mV of 0.8 V and charged boost capacitors (us) | ≤ 5 | 2.44 | 2.38 | 1.94 | 1.69 |
+| cmfb_recovery: CMFB control at ground to settled common mode (us) | ≤ 5 | 1.13 | 0.88 | 1.00 | 1.50 |
+| startup_first_code: first conversion after ready (LSB) | ≤ 4 | 1 | 1 | 0 | 1 |
+| bootstrap_voltage: largest excess over the supply, four switches in the macro (mV) | ≤ 10 | **199** | **146** | 3.8 | 6.2 |
+| bootstrap_excess: the same, switch alone from its drivers (mV) | ≤ 10 | 2.8 | **22.4** | 3.1 | 3.4 |
+| bootstrap_ron: on-resistance over 0.5 to 1.1 V (ohm) | ≤ 300 | 147 | 143 | 223 | 147 |
+| bootstrap_off: track fall to switch off (ns) | ≤ 1.5 | 1.07 | 1.43 | 1.44 | 0.83 |
+| clock_gap_min, clock_gap_max: non-overlap gap (ns) | 1.5 to 4 | 2.09, 2.25 | 3.04, 3.27 | 3.05, 3.31 | 1.71, 1.86 |
+| decide_margin: gap left after comparator and latches (ns) | ≥ 0.3 | 2.01 | 2.82 | 2.83 | 1.65 |
 
-Path gain mismatch before trim, from 16 mismatch samples at tt, lies between -0.108% and
-+0.086% at three sigma (mean -0.011%, sigma 0.032%), against the ±1% row. The project's own
-row bootstrap_voltage is missed at ff_hot: the bottom plate of the boost capacitor undershoots
-by about 80 mV when a switch turns on, and this stays on the pending list until the switch is
-reworked. Offset and gain error are reported untrimmed: -0.10 to +0.02 LSB and 0.17% to 0.22%.
+Power at tt, 1.8 V and 27 C is 1.10 mW against 3 mW (row power). The largest absolute device
+voltage in the four switches is 1.998 V at tt and 1.986 V at ff_hot.
 
-The benches also print the figures that the design review asked to see beside the rows, listed
-in the table below.
+The rows judged over 16 mismatch samples at tt are given in the table below.
+
+| Row | Limit | Mean | Sigma | Mean ± 3 sigma |
+|---|---|---|---|---|
+| path_gain_mismatch: path gain mismatch before trim (%) | ±1 at 3 sigma | +0.013 | 0.036 | -0.097 to +0.122 |
+| convert_mismatch: code error around the die's offset, two inputs near ±Vref/4 (LSB) | ≤ 4 each | 0.13 | 0.22 | largest 0.5 |
+| offset_mismatch: offset, untrimmed, reported (LSB) | none | +1.7 | 7.8 | -21.8 to +25.2 |
+| comparator_hi_threshold: threshold error of xcmp_hi (mV) | ±50 at 3 sigma | +7.0 | 5.9 | -10.6 to +24.7 |
+| comparator_lo_threshold: threshold error of xcmp_lo (mV) | ±50 at 3 sigma | -5.3 | 6.8 | -25.6 to +15.0 |
+
+The figures that the benches print beside the rows are given in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | amplify window, phase start to the sampling path's early fall, 49% duty (ns) | 58.5 | 57.3 | 57.2 | 59.0 |
-| clock edge to dec_hi/dec_lo, minimum and maximum (ns) | 3.55, 3.63 | 5.06, 5.22 | 5.13, 5.26 | 2.88, 2.95 |
-| path gains A and B from residues at 1.8 V, 27 C | 2.00034, 2.00039 | 2.00016, 2.00045 | 2.00016, 2.00045 | 1.99969, 1.99965 |
+| clock edge to dec_hi/dec_lo, minimum and maximum (ns) | 3.50, 3.72 | 4.96, 5.26 | 5.04, 5.32 | 2.82, 2.98 |
+| path gains A and B from residues at 1.8 V, 27 C (convert) | 2.00000, 2.00015 | 2.00016, 1.99966 | 2.00016, 1.99966 | 2.00093, 2.00243 |
+| offset (LSB) and gain error (%), untrimmed | -0.10, 0.18 | -0.10, 0.18 | -0.10, 0.18 | -0.20, 0.24 |
 
-The project's row sequencer runs the controller's self-checking testbench in Icarus, with
-start held low for several frames and then raised just before and just after h12 begins; it
-counts no failure. Two planted faults are run at every sign-off. The NMOS gain-boost
-amplifiers left unconnected must fail ota_gain, and start read one clock
-late must fail the sequencer row.
+The sequencer row counts no failure of the controller's testbench. Three planted faults are
+run at every sign-off and each is caught: the NMOS gain-boost amplifiers left unconnected fail
+ota_gain, start read one clock late fails the sequencer row, and one unit of the capacitor
+array strapped to the other path fails the array's LVS. The array is clean in Magic's and
+KLayout's DRC and matches its schematic in netgen, and its ratio mismatch between the paths
+(row path_ratio_mismatch) lies within -0.057% to +0.054% at three sigma at every corner.
 
-The rows of the real-number model, the trim, the controller's bench with the model and its
-flow are not built yet and stand in signoff/pending, so the sign-off ends in SIGNOFF OPEN.
+The crossing corners that the ranges allow beyond the four of the sign-off (slow and cold at
+1.98 V, fast and hot at 1.62 V, each process against the other passives, sf and fs) are run
+outside CI by `make crossings`, and doc/crossings.rst records every figure; no row is missed
+there.
 
-A whole-macro transient cost 1.85 to 1.96 CPU minutes per simulated microsecond in the same
-run (convert at each corner, with all 8 cores loaded and each conversion split over two
-ngspice processes), against a budget of 2, so the margin is thin. The whole of `.ci/run` took
-34 minutes of wall time on 8 cores, of which the sign-off took 33.
+## 4. Simulation cost
 
-## 4. Commands
+The CPU minutes of each bench in the same CI run are given in the table below, summed over
+its corners and samples, with every core loaded. A whole-macro run at the conversion benches'
+tolerances cost 1.5 to 1.6 CPU minutes per simulated microsecond, and 3.7 to 3.9 at the
+settling tolerance; doc/tolerance.rst gives the study that chose them.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| path_gain | 16 mismatch samples at tt | 94 |
+| startup | 4 corners, two runs each | 68 |
+| convert | 4 corners, two conversion runs and a residue run each (two at tt) | 53 |
+| settling | 4 corners, two runs each | 29 |
+| clock_gen | 4 corners | 11 |
+| comparator | 16 mismatch samples at tt | 4 |
+| bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 4 |
+| cap_array configuration, sequencer, planted faults | | about 2 |
+| total | | about 265 |
+
+The whole of `.ci/run` took 38 minutes of wall time on 8 cores.
+
+## 5. Commands
 
 Two commands set up a fresh machine and run everything the project needs. Both create a
-Python environment in build/venv with NumPy and pytest.
+Python environment in build/venv with NumPy, gdstk and pytest.
 
     make          # the main job: converts four DC inputs at tt with the whole macro and prints the codes
     make check    # the tests (pytest)
 
-`make signoff` runs the sign-off, and `.ci/run` is the whole CI job from a clean clone.
+The other targets are listed in the table below.
+
+| Target | What it does |
+|---|---|
+| make layout | draws the capacitor array into build/gds/cap_array.gds |
+| make signoff | the sign-off of both configurations |
+| make crossings | each block's shortest bench at the crossing corners, written to doc/crossings.rst (outside CI, about 24 CPU minutes) |
+| make plots | the layout plot, with KLayout's Python module ($PYTHON_EXE) |
+| make tables | the gm/ID and delay tables, after a kit update |
+
+`.ci/run` is the whole CI job from a clean clone: the tests, the layout, and `signoff run` on
+every configuration in signoff/.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog
-13 with its ngspice bridge (ivlng), Python 3.11, the sky130A PDK under $PDK_ROOT, and `signoff`,
-the sign-off command that judges every row of the specification. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, signoff/pending.
+13 with its ngspice bridge (ivlng), Python 3.11, the sky130A PDK under $PDK_ROOT, Magic, netgen
+and KLayout for the array's checks, and `signoff`, the sign-off command that judges every row of
+the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list, signoff/pending.
 
-## 5. Repository
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; the leaves are listed in signoff/telcyc.toml, the levels (ota, stage, telcyc_core) are included by the benches |
 | bench/ | ngspice decks and the whole-macro command benches |
+| layout/ | the gdstk script of the capacitor array and its plot |
 | rtl/ | the controller |
-| tb/ | the controller's wrapper for ngspice d_cosim runs |
-| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, macro runs |
-| tests/ | pytest cases, and planted faults in tests/faults |
-| doc/ | design review table and design failure notes |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tb/ | the controller's testbench and its wrapper for ngspice d_cosim runs |
+| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, measurements, macro runs, crossing runs |
+| tests/ | pytest cases, inputs in tests/cases, and planted faults in tests/faults |
+| doc/ | design review, tolerance study, crossing runs, design failure notes and plots |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 
-## 6. Known weaknesses of the first cut
+## 7. Known weaknesses
 
-The OTA slews at 97 V/us at ss_hot, short of the 100 V/us design budget, and its loaded
-gain-bandwidth at ss_hot is 91 MHz against a budget of 100 MHz at typical. The settling row
-is still met there with margin. The OTA takes 0.89 mW of its 0.9 mW budget. The SC CMFB
-control node has no DC path, so a plain operating point starts with the outputs at the
-supply. The macro benches start from an operating point in which a DC servo stands in for
-the settled CMFB charge, and the startup bench shows the real start from a supply ramp.
+The bootstrapped switches are not yet within 10 mV of the supply everywhere. Before the CMFB
+has settled after a supply ramp, the OTA outputs sit at the rails, and when a sampling path's
+switches open its floating bottom plates (the switches' outputs) are kicked up to 0.2 V over
+the supply at tt and ss_cold. At ss_cold the clock generator's track line drops in the
+non-overlap gap in the middle of tracking, and the bottom plate of the boost capacitor is
+released for that gap. Both rows stand on the pending list, with three recorded attempts.
 
-XSPICE bridges make ngspice tighten its truncation-error control sevenfold for the whole
-circuit. The command benches keep trtol at 7 (`set xtrtol=7`) and tighten reltol to 5e-4
-instead, which holds residues within 0.11 mV of a run at trtol 1.
+At ss_hot the comparators decide late in the macro: the late phase kicks the output common
+mode while the latch regenerates, so residues up to 25 to 40 mV outside ±Vref/4 give d = 0.
+The redundancy absorbs it and every code is right, but the comparator bench, which does not
+see that kick, overstates the margin. The item stands on the pending list.
+
+Under mismatch the converter's offset reaches -22 to +25 LSB at three sigma, from the shared
+OTA. The specification reports offset untrimmed.
+
+The SC CMFB holds the output common mode 15 to 28 mV above 0.8 V over the corners. Magic
+does not treat capm as a shield between met4 and met3, so the extracted array carries about
+10 fF a unit more than the real one, the same for every unit. The OTA's slew rate and loaded
+gain-bandwidth have no bench of their own; the settling row judges their effect.
