@@ -201,10 +201,13 @@ the supply at tt and ss_cold. At ss_cold the clock generator's track line drops 
 non-overlap gap in the middle of tracking, and the bottom plate of the boost capacitor is
 released for that gap. Both rows stand on the pending list, with three recorded attempts.
 
-At ss_hot the comparators decide late in the macro: the late phase kicks the output common
-mode while the latch regenerates, so residues up to 25 to 40 mV outside ±Vref/4 give d = 0.
-The redundancy absorbs it and every code is right, but the comparator bench, which does not
-see that kick, overstates the margin. The item stands on the pending list.
+At the slow corners the comparators decide late in the macro: the late phase kicks the output
+common mode while the latch regenerates, so residues up to 25 to 40 mV outside ±Vref/4 give
+d = 0. The redundancy absorbs it and every code is right, but the comparator bench, which does
+not see that kick, overstates the margin. It also costs the settling bench its largest step in
+path B at ss_cold: r4 = -0.185 V was left undecided there, so the adjacent pair that the bench
+picks steps path B by 0.196 V instead of about 0.41 V as at the other corners. The item stands
+on the pending list.
 
 Under mismatch the converter's offset reaches -22 to +25 LSB at three sigma, from the shared
 OTA. The specification reports offset untrimmed.
