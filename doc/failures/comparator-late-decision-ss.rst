@@ -21,3 +21,8 @@ sigma, which the comparator bench does not see because its inputs carry no
 switch kick. Not fixed yet: the strobe must lead the late phase by the latch's
 resolution time at ss_cold and ss_hot, or the kick must be reduced. The item
 stands on the pending list.
+
+The settling bench of the CI run of commit 4c080fa shows the same at ss_cold:
+the residue r4 = -0.185 V of its frame was left undecided, so the adjacent pair
+of phases that it measures steps path B by 0.196 V there, against about
+0.41 V at the other three corners.
