@@ -158,4 +158,5 @@ which at reltol 5e-4 came out 25 to 50 mV wrong, so it runs at reltol 1e-4 as we
      - 1.5 to 1.6
 
 Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
-it to 1 for the whole circuit.
+it to 1 for the whole circuit. The runs of sections 2 and 3 took about 92 CPU minutes, and
+the earlier exploratory runs named in section 1 about 110 more.
