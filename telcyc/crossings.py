@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
-from telcyc.bench import LEAVES, SPICEINIT
+from telcyc.bench import LEAVES, SimulationError, run_ngspice
 from telcyc.corners import ROOT, Corner, kit_header
 
 # Corners that the specification's ranges allow beyond the four of the sign-off
@@ -34,20 +34,19 @@ CORNER_TEXT = {
 }
 
 # The shortest bench of each block
-DECKS = {
-    "ota_dc": "ota_core, bias",
-    "boost_loop": "boost_amp_n, boost_amp_p",
-    "cm_loop": "cmfb",
-    "mdac_loop": "path_switches, cap_array",
-    "bootstrap": "bootstrap_switch",
-    "comparator": "comparator, ref_ladder",
-    "clock_gen": "clock_gen",
-}
+DECKS = [
+    "ota_dc",        # ota_core, bias
+    "boost_loop",    # boost_amp_n, boost_amp_p
+    "cm_loop",       # cmfb
+    "mdac_loop",     # path_switches, cap_array
+    "bootstrap",     # bootstrap_switch
+    "comparator",    # comparator, ref_ladder
+    "clock_gen",     # clock_gen
+]
 
 DRAWN = ["cap_array"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-ERRORS = re.compile(r"(?mi)^(error\b|.*\berror:|.*timestep too small|.*singular matrix)")
 
 
 def limits():
@@ -91,20 +90,16 @@ def deck_text(deck, corner):
 def run_deck(deck, corner, workdir):
     folder = workdir / deck / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck_text(deck, corner))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    try:
+        log = run_ngspice(deck_text(deck, corner), folder, "deck")
+    except SimulationError as error:
+        return deck, corner.name, {}, str(error)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    failure = None
-    if result.returncode != 0 or ERRORS.search(log):
-        failure = f"ngspice failed, see {folder.relative_to(ROOT)}/run.log"
-    return deck, corner.name, figures, failure
+    return deck, corner.name, figures, None
 
 
 def verdicts(rows, figures, failure):
