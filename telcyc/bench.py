@@ -13,8 +13,6 @@ from pathlib import Path
 import numpy as np
 
 from telcyc.corners import ROOT, kit_header, load_corners
-from telcyc.measure import MeasurementError
-from telcyc.residue import ResidueError
 
 LEVELS = ["ota", "stage", "telcyc_core"]
 LEAVES = ["bias", "ota_core", "boost_amp_n", "boost_amp_p", "cmfb", "comparator", "ref_ladder",
@@ -83,7 +81,8 @@ def levels():
 # ------------------------------------------------------------------------------
 
 ERROR_PATTERNS = re.compile(r"(?mi)^(error\b|.*\berror:|.*fatal|.*timestep too small|.*singular matrix"
-                            r"|.*no such vector|.*failed!)")
+                            r"|.*no such vector|.*failed!|.*too many iterations without convergence"
+                            r"|.*simulation\(s\) aborted)")
 
 
 # One thread a run. XSPICE bridges make ngspice drop trtol from 7 to 1, which
@@ -188,9 +187,12 @@ def bench_setting(options):
 
 
 def run_bench(name, main):
-    """Exit non-zero with the reason when a simulation or a measurement of the bench fails."""
+    """Exit non-zero with the reason when a simulation or a measurement of the bench fails.
+
+    Measurements, records and trims raise ValueError subclasses with their reason.
+    """
     try:
         sys.exit(main(sys.argv[1:]))
-    except (SimulationError, MeasurementError, ResidueError) as error:
+    except (SimulationError, ValueError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
