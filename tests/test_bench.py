@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from telcyc.bench import SimulationError, retarget, subckt_devices
+from telcyc.bench import ERROR_PATTERNS, SimulationError, retarget, subckt_devices
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -27,3 +27,10 @@ def test_retarget_moves_supply_and_temperature():
     assert retarget(header, 1.8, 27.0) == ".lib x\n.temp 27\n.param vdd=1.8\n"
     with pytest.raises(SimulationError):
         retarget(".temp 27\n", 1.8, 27.0)
+
+
+def test_error_patterns_catch_aborted_analyses():
+    for line in ["Error: no such vector v(out)", "doAnalyses: TRAN:  Timestep too small",
+                 "Warning: Too many iterations without convergence", "ngspice.c: simulation(s) aborted"]:
+        assert ERROR_PATTERNS.search(f"Circuit: deck\n{line}\nDone\n"), line
+    assert not ERROR_PATTERNS.search("Circuit: deck\nNote: no errors\ngain_min_db = 92.6\n")
