@@ -34,8 +34,8 @@ names a row not yet built refers to the pending list.
      - A decision latch in clock_gen freezes each decision at the start of the phase that
        uses it. The reference switches and dec_hi/dec_lo take it from there.
      - Rows convert_typical and convert_corners. The convert bench prints clk_to_dec_min_ns
-       and clk_to_dec_max_ns at each corner for the controller's constraints (row
-       controller_hold_slack, pending).
+       and clk_to_dec_max_ns at each corner, which the controller's SDC takes as its input
+       delays (rows controller_setup_slack and controller_hold_slack).
    * - R3
      - The hold phase h0 (feedback factor about 0.9, path B floating) crosses over near ten
        times higher than amplify and had no bench.
@@ -62,7 +62,7 @@ names a row not yet built refers to the pending list.
        -0.5 LSB before any circuit error).
      - Serious
      - Twelve decisions (raw[23:0]) and D carried to 20 fractional bits.
-     - Test test_gain_1999_widths_within_eighth_lsb. Rows dnl and dnl_mismatch (pending).
+     - Test test_gain_1999_widths_within_eighth_lsb. Rows dnl and dnl_mismatch.
    * - R7
      - At 3 CPU minutes per simulated microsecond the runs did not fit 30 minutes of CI on
        8 cores.
@@ -108,8 +108,10 @@ it stands.
      - Each word is fitted from its own path's residues, path B from odd residues and path A
        from even ones. The trim must be run on a netlist and model with known, unequal
        capacitor errors.
-     - Tests test_unequal_paths_need_their_own_words and test_fit_recovers_each_path. The
-       trim bench with unequal capacitors is pending.
+     - Tests test_unequal_paths_need_their_own_words, test_fit_recovers_each_path and the
+       trim tests of both orders and of swapped paths. Row trim_words: the trim bench runs
+       the drawn array and a copy with Cs of path A +1% and of path B -0.6%, and its
+       figure includes how far the words move from the known edit.
    * - S2
      - The idle state and the meaning of start were undefined. Tracking while idle starves
        the bootstrap capacitors, and floating while idle loses the OTA's common mode.
