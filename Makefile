@@ -41,8 +41,13 @@ layout: build/gds/cap_array.gds
 build/gds/cap_array.gds: layout/cap_array.py $(STAMP)
 	$(VPY) layout/cap_array.py $@
 
+MODEL_RUN   ?= build/signoff/telcyc/spec/model/ss_cold
+MODEL_LABEL ?= ss_cold
+
 plots: build/gds/cap_array.gds
 	$(PYTHON_EXE) layout/cap_array_plot.py $< doc/plots/cap_array.png
+	$(VPY) -m pip install --quiet -e ".[plots]"
+	$(VPY) doc/plots/model_plots.py $(MODEL_RUN) "$(MODEL_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossing corners (outside CI)
@@ -51,6 +56,15 @@ plots: build/gds/cap_array.gds
 crossings: $(STAMP) layout
 	signoff extract signoff/cap_array.toml cap_array
 	$(VPY) -m telcyc.crossings
+
+# ------------------------------------------------------------------------------
+# Controller through the stock ORFS flow, in build/flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) bench/controller_flow.py --workdir build/flow
 
 # ------------------------------------------------------------------------------
 # Generated tables (committed; rerun after a kit update)

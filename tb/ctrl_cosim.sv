@@ -19,7 +19,12 @@ module ctrl_cosim (
 );
 
     logic [23:0] raw;
+    logic [9:0]  code;
     integer      record;
+
+    // G = 2 on both paths until the trim words are routed here
+    logic [15:0] weight_a = 16'h8000;
+    logic [15:0] weight_b = 16'h8000;
 
     telcyc_ctrl controller (.*);
 

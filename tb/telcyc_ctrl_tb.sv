@@ -18,6 +18,9 @@ module telcyc_ctrl_tb;
     logic        dec_lo = 1'b0;
     logic        run1, hold1, track1, run2, track2, valid;
     logic [23:0] raw;
+    logic [9:0]  code;
+    logic [15:0] weight_a = 16'h8000;
+    logic [15:0] weight_b = 16'h8000;
 
     int errors = 0;
     int opening = -1;
@@ -129,9 +132,11 @@ module telcyc_ctrl_tb;
     bit released = 1'b0;
     always @(posedge rst_n) released = 1'b1;
 
+    // Icarus 13 misreads $isunknown of a concatenation, so a reduction XOR, which is x
+    // for any unknown bit, stands in for it
     always @(posedge clk or negedge clk) begin
         #(SETTLE);
-        if (released && $isunknown({run1, hold1, track1, run2, track2, valid, raw}))
+        if (released && (^{run1, hold1, track1, run2, track2, valid, raw, code}) === 1'bx)
             fail("an output is unknown");
     end
 
