@@ -21,7 +21,7 @@ at every supply and temperature. Full scale is ±0.6 V differential around 0.8 V
                         comparator ±Vref/4 ◄──┘ SR latch ─► clock_gen decision latch ─► dec_hi/dec_lo
   clk ──► clock_gen (phases, early phases, strobe, enable latches, drivers) ◄── run1 hold1 track1 run2 track2
   ibias ──► bias              ref_ladder (±Vref/4 thresholds, 0.8 V common mode)
-                              telcyc_ctrl (frame counter, enables, raw[23:0]) ◄── dec_hi/dec_lo
+                              telcyc_ctrl (frame counter, enables, raw[23:0], code[9:0]) ◄── dec_hi/dec_lo, weight_a/b
 ```
 
 A conversion takes 16 half periods. Both paths track the input for 250 ns (h12 to h15) while the
@@ -59,12 +59,31 @@ in the table below.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk, rst_n | input | the macro's clock, and an asynchronous reset that clears every register |
+| clk, rst_n | input | the macro's clock, and an asynchronous reset that clears every register except the stage weights, which it sets to those of two 0x8000 words |
 | start | input | read as h12 begins; marks the sample that closes at the end of h15 |
 | dec_hi, dec_lo | input | the macro's decision pins, captured on the edge that ends each phase |
 | run1, hold1, track1, run2, track2 | output | the macro's enables |
 | raw[23:0] | output | d1 to d12 of the last frame, d1 in raw[23:22], each decision as {hi, lo}; changes once a frame, at the falling edge that ends h12, also for frames that start did not mark |
 | valid | output | one clock high from that edge, only for marked frames |
+| weight_a[15:0], weight_b[15:0] | input | the trim words of paths A and B, w = 1/G in unsigned Q0.16; the stage weights are recomputed in 177 clocks after a change, and a frame that overlaps a change or the recomputation is not valid |
+| code[9:0] | output | the reconstructed code of the frame in raw, with valid |
+
+The real-number model (model/telcyc_model.sv) has the macro's own ports, so that the controller
+drives it exactly as it drives the transistors. Its ports are listed in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn, vrefp, vrefn | input, real | input and references in volts |
+| clk, run1, hold1, track1, run2, track2 | input | as on the macro |
+| dec_hi, dec_lo | output | as on the macro |
+
+Its parameters are read at time 0 from the file that the plusarg +model_params names. A bench
+writes that file in its own run folder from block runs at its corner and sample. The noise seed
+is +model_seed.
+
+A trim record is the ramp's raw words in the controller's format, one six-digit hexadecimal word
+a line, d1 in raw[23:22], with anything after '#' ignored. telcyc.trim.trim(record) returns
+(weight_a, weight_b), or raises TrimError with its reason.
 
 ## 3. Results
 
