@@ -41,8 +41,8 @@ layout: build/gds/cap_array.gds
 build/gds/cap_array.gds: layout/cap_array.py $(STAMP)
 	$(VPY) layout/cap_array.py $@
 
-MODEL_RUN   ?= build/signoff/telcyc/spec/model/ss_cold
-MODEL_LABEL ?= ss_cold
+MODEL_RUN   ?= build/signoff/telcyc/spec/model/ff_hot
+MODEL_LABEL ?= ff_hot
 
 plots: build/gds/cap_array.gds
 	$(PYTHON_EXE) layout/cap_array_plot.py $< doc/plots/cap_array.png

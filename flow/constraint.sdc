@@ -5,8 +5,8 @@
 source /opt/signoff/sdc.tcl
 
 set period          125.0
-set decision_min    2.82
-set decision_max    5.32
+set decision_min    2.81
+set decision_max    5.36
 set enable_setup    2.0
 set core_budget     25.0
 
@@ -38,8 +38,9 @@ set outside [at_mean_arrival clk]
 # ------------------------------------------------------------------------------
 
 # The macro launches a decision on both clock edges, so dec_hi and dec_lo get the
-# same window after each. The bounds are the transistor-level clock-to-decision
-# delays, 2.82 ns at ff_hot and 5.32 ns at ss_hot.
+# same window after each. The bounds enclose the transistor-level clock-to-decision
+# delays of the convert bench (2.820 ns at ff_hot, 5.323 ns at ss_hot) and of the
+# clock_gen bench (2.86 ns at ff_hot, 5.35 ns at ss_hot), rounded outward.
 set decisions [get_ports {dec_hi dec_lo}]
 set_input_delay {*}$outside -max $decision_max $decisions
 set_input_delay {*}$outside -min $decision_min $decisions

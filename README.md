@@ -34,6 +34,11 @@ with P0 = 1 and Pk = Pk−1·w of the path that formed residue k (path B for odd
 w = 1/G in unsigned Q0.16. Python's reconstruction (telcyc/reconstruct.py) carries D to 20
 fractional bits.
 
+A real-number SystemVerilog model (model/telcyc_model.sv) takes its parameters from block runs
+at each corner and sample, and carries the long records: the production trim, the code-density
+linearity and the 100 kHz spectrum. The trim procedure (telcyc/trim.py) finds the two weight
+words from a code-density ramp. doc/datasheet.rst is the datasheet.
+
 The capacitor array (layout/cap_array.py) is drawn as sixteen 0.25 pF MIM units in a
 common-centroid placement inside a ring of dummies, with the summing nodes on met4 and met5
 straps of equal length and crossings. Its plot is doc/plots/cap_array.png.
@@ -87,7 +92,7 @@ a line, d1 in raw[23:22], with anything after '#' ignored. telcyc.trim.trim(reco
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c080fa
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4e55192
 (2026-12-21, 8 cores), which ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the
 capacitor array. The capacitor array is simulated as extracted from its layout (wiring
 capacitance included) and every other block from its schematic with estimated wire loads,
@@ -115,6 +120,21 @@ table below. A figure in bold is missed and stands on the pending list.
 | clock_gap_min, clock_gap_max: non-overlap gap (ns) | 1.5 to 4 | 2.09, 2.25 | 3.04, 3.27 | 3.05, 3.31 | 1.71, 1.86 |
 | decide_margin: gap left after comparator and latches (ns) | ≥ 0.3 | 2.01 | 2.82 | 2.83 | 1.65 |
 
+The rows judged on the real-number model, and model agreement on the transistors, are given
+in the table below. At every corner the model is trimmed at 1.8 V and 27 C of the same process
+with its own block runs, and the convert bench converts its eight inputs with those words on
+both the transistors and the model.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| dnl: largest DNL after trim (LSB) | ≤ 0.8 | 0.37 | 0.32 | 0.32 | 0.44 |
+| missing_codes: missing codes after trim | 0 | 0 | 0 | 0 | 0 |
+| sndr: SNDR after trim, 100.2 kHz, 0.5 dB below full scale (dB) | ≥ 54 | 59.7 | 60.1 | 59.5 | 59.0 |
+| inl (stretch): largest end-point INL after trim (LSB) | ≤ 1 | 0.48 | 0.34 | 0.44 | 0.42 |
+| sndr_typical (stretch): SNDR at tt (dB) | ≥ 58 | 59.7 | | | |
+| model_agreement: model against transistors, eight DC inputs, same words (LSB) | ≤ 2 | 1 | 1 | 1 | 1 |
+| model_trim: trims of the model that found no words | 0 | 0 | 0 | 0 | 0 |
+
 Power at tt, 1.8 V and 27 C is 1.10 mW against 3 mW (row power). The largest absolute device
 voltage in the four switches is 1.998 V at tt and 1.986 V at ff_hot.
 
@@ -128,19 +148,44 @@ The rows judged over 16 mismatch samples at tt are given in the table below.
 | comparator_hi_threshold: threshold error of xcmp_hi (mV) | ±50 at 3 sigma | +7.0 | 5.9 | -10.6 to +24.7 |
 | comparator_lo_threshold: threshold error of xcmp_lo (mV) | ±50 at 3 sigma | -5.3 | 6.8 | -25.6 to +15.0 |
 
+Over the model's 8 mismatch samples at tt (rows dnl_mismatch and model_trim_mismatch) the
+largest DNL after trim lies between 0.37 and 0.44 LSB against 0.8, no code is missing, every
+trim finds its words, the largest INL lies between 0.30 and 0.43 LSB and the SNDR between 59.5
+and 59.7 dB.
+
+The rows judged at tt alone on the trim and the controller are given in the table below.
+
+| Row | Limit | Figure |
+|---|---|---|
+| trim_words: trim words against the transistors' residue gains, and against the known edit (%) | ≤ 0.05 | 0.025 |
+| controller_bench: failed checks of the controller bench around the model | 0 | 0 |
+| controller_reset: unknown outputs after reset | 0 | 0 |
+| controller_setup_slack: worst setup slack, slow and fast corners, routed (ns) | ≥ 0 | 34.60 |
+| controller_hold_slack: worst hold slack, slow and fast corners, routed (ns) | ≥ 0 | 0.146 |
+| controller_route: routing violations | 0 | 0 |
+| sequencer: failed checks of the sequencer testbench | 0 | 0 |
+
+The trim bench runs the residue runs of the path gain bench and the model's production trim on
+the drawn array and on a copy whose sampling capacitors are edited by +1% (path A) and -0.6%
+(path B). The residue gains are 1.999382 and 1.999429 on the drawn array, where the trim gives
+1.999878 for both paths, and 2.009429 and 1.993686 on the edited one, where it gives 2.009567
+and 1.994158. The words move from the drawn to the edited array within 0.016% of what the edit
+predicts.
+
 The figures that the benches print beside the rows are given in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | amplify window, phase start to the sampling path's early fall, 49% duty (ns) | 58.5 | 57.3 | 57.2 | 59.0 |
 | clock edge to dec_hi/dec_lo, minimum and maximum (ns) | 3.50, 3.72 | 4.96, 5.26 | 5.04, 5.32 | 2.82, 2.98 |
-| path gains A and B from residues at 1.8 V, 27 C (convert) | 2.00000, 2.00015 | 2.00016, 1.99966 | 2.00016, 1.99966 | 2.00093, 2.00243 |
-| offset (LSB) and gain error (%), untrimmed | -0.10, 0.18 | -0.10, 0.18 | -0.10, 0.18 | -0.20, 0.24 |
+| path gains A and B of the trim words, model at 1.8 V, 27 C (convert) | 1.99988, 1.99988 | 1.99994, 1.99994 | 1.99994, 1.99994 | 1.99988, 1.99988 |
+| offset (LSB) and gain error (%), untrimmed | -0.10, 0.18 | 0.02, 0.17 | 0.02, 0.17 | -0.10, 0.18 |
 
-The sequencer row counts no failure of the controller's testbench. Three planted faults are
-run at every sign-off and each is caught: the NMOS gain-boost amplifiers left unconnected fail
-ota_gain, start read one clock late fails the sequencer row, and one unit of the capacitor
-array strapped to the other path fails the array's LVS. The array is clean in Magic's and
+Four planted faults are run at every sign-off and each is caught: the NMOS gain-boost
+amplifiers left unconnected fail ota_gain, the reference ladder's threshold taps placed one
+unit from each end fail dnl on the model (DNL of 139 to 141 LSB, 932 missing codes at tt),
+start read one clock late fails the sequencer row, and one unit of the capacitor array
+strapped to the other path fails the array's LVS. The array is clean in Magic's and
 KLayout's DRC and matches its schematic in netgen, and its ratio mismatch between the paths
 (row path_ratio_mismatch) lies within -0.057% to +0.054% at three sigma at every corner.
 
@@ -153,22 +198,29 @@ there.
 
 The CPU minutes of each bench in the same CI run are given in the table below, summed over
 its corners and samples, with every core loaded. A whole-macro run at the conversion benches'
-tolerances cost 1.5 to 1.6 CPU minutes per simulated microsecond, and 3.7 to 3.9 at the
+tolerances cost 1.2 to 1.5 CPU minutes per simulated microsecond, and 3.4 to 3.6 at the
 settling tolerance; doc/tolerance.rst gives the study that chose them.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| path_gain | 16 mismatch samples at tt | 94 |
-| startup | 4 corners, two runs each | 68 |
-| convert | 4 corners, two conversion runs and a residue run each (two at tt) | 53 |
-| settling | 4 corners, two runs each | 29 |
-| clock_gen | 4 corners | 11 |
-| comparator | 16 mismatch samples at tt | 4 |
-| bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 4 |
-| cap_array configuration, sequencer, planted faults | | about 2 |
-| total | | about 265 |
+| path_gain | 16 mismatch samples at tt | 99 |
+| startup | 4 corners, two runs each | 56 |
+| convert | 4 corners, two conversion runs, the model's block runs at the corner and at 1.8 V, 27 C, trim and DC conversions on the model | 52 |
+| model | 4 corners and 8 mismatch samples at tt; block runs, trim ramp, linearity ramp and sine | 31 |
+| settling | 4 corners, two runs each | 30 |
+| controller_flow | one ORFS run on two cores | 17 |
+| trim | tt: two residue runs and two sets of model block runs and trims | 13 |
+| planted faults | the ladder fault reruns the model at 4 corners | about 12 |
+| clock_gen | 4 corners | 9 |
+| comparator | 16 mismatch samples at tt | 2 |
+| bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 5 |
+| cap_array configuration, sequencer, controller_bench | | under 1 |
+| total | | about 327 |
 
-The whole of `.ci/run` took 38 minutes of wall time on 8 cores.
+The whole of `.ci/run` took 52 minutes of wall time on 8 cores, over the aim of 45 and within
+the bound of 60. For the first half of the run two other ngspice runs shared the machine. The
+controller flow starts late in the run, because sign-off runs the benches in the order of
+their rows, and its 12 minutes on two cores end the specification's part of the run.
 
 ## 5. Commands
 
@@ -185,7 +237,8 @@ The other targets are listed in the table below.
 | make layout | draws the capacitor array into build/gds/cap_array.gds |
 | make signoff | the sign-off of both configurations |
 | make crossings | each block's shortest bench at the crossing corners, written to doc/crossings.rst (outside CI, about 24 CPU minutes) |
-| make plots | the layout plot, with KLayout's Python module ($PYTHON_EXE) |
+| make plots | the layout plot, with KLayout's Python module ($PYTHON_EXE), and the model's DNL, INL and spectrum plots from a model run folder (MODEL_RUN, MODEL_LABEL), with matplotlib |
+| make flow | the controller through the stock ORFS flow into build/flow, printing its slack and routing figures (about 17 CPU minutes) |
 | make tables | the gm/ID and delay tables, after a kit update |
 
 `.ci/run` is the whole CI job from a clean clone: the tests, the layout, and `signoff run` on
@@ -205,10 +258,12 @@ OPEN means that everything that failed is on the pending list, signoff/pending.
 | bench/ | ngspice decks and the whole-macro command benches |
 | layout/ | the gdstk script of the capacitor array and its plot |
 | rtl/ | the controller |
-| tb/ | the controller's testbench and its wrapper for ngspice d_cosim runs |
-| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, measurements, macro runs, crossing runs |
+| model/ | the real-number model |
+| flow/ | the controller's ORFS configuration, SDC and run script |
+| tb/ | the controller's testbenches, the model's conversion testbench and the wrapper for ngspice d_cosim runs |
+| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, measurements, macro runs, model block runs, trim, linearity, crossing runs |
 | tests/ | pytest cases, inputs in tests/cases, and planted faults in tests/faults |
-| doc/ | design review, tolerance study, crossing runs, design failure notes and plots |
+| doc/ | datasheet, design review, tolerance study, crossing runs, design failure notes, and the plots with their scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 
 ## 7. Known weaknesses
@@ -220,13 +275,17 @@ the supply at tt and ss_cold. At ss_cold the clock generator's track line drops 
 non-overlap gap in the middle of tracking, and the bottom plate of the boost capacitor is
 released for that gap. Both rows stand on the pending list, with three recorded attempts.
 
-At the slow corners the comparators decide late in the macro: the late phase kicks the output
-common mode while the latch regenerates, so residues up to 25 to 40 mV outside ±Vref/4 give
-d = 0. The redundancy absorbs it and every code is right, but the comparator bench, which does
-not see that kick, overstates the margin. It also costs the settling bench its largest step in
-path B at ss_cold: r4 = -0.185 V was left undecided there, so the adjacent pair that the bench
-picks steps path B by 0.196 V instead of about 0.41 V as at the other corners. The item stands
-on the pending list.
+At the slow corners the comparators decide late in the macro. The strobe, the latching of the
+other comparator and the opening late-phase switches all kick the OTA output while the latch
+regenerates, so residues 40 to 63 mV outside ±Vref/4 give d = 0 at ss_cold. The redundancy
+absorbs it and every code is right, but the comparator bench, which does not see the kicks,
+overstates the margin. It also costs the settling bench its largest step in path B at
+ss_cold: r4 = -0.185 V was left undecided there, so the adjacent pair that the bench picks
+steps path B by 0.196 V instead of about 0.41 V as at the other corners. Three remedies were
+tried and are recorded in the note on the comparators' late decisions. The best, a later fall
+of the late phase with a tail switch for each input pair, brought ss_cold to 26 mV outside,
+but the comparator bench then found no threshold on 3 of its 16 samples, so it was not kept.
+The item stands on the pending list.
 
 Under mismatch the converter's offset reaches -22 to +25 LSB at three sigma, from the shared
 OTA. The specification reports offset untrimmed.
@@ -235,3 +294,16 @@ The SC CMFB holds the output common mode 15 to 28 mV above 0.8 V over the corner
 does not treat capm as a shield between met4 and met3, so the extracted array carries about
 10 fF a unit more than the real one, the same for every unit. The OTA's slew rate and loaded
 gain-bandwidth have no bench of their own; the settling row judges their effect.
+
+The model takes its clock-to-decision delay (3.5 ns) and its amplify window (58.5 ns) as fixed
+values from the tt runs rather than from runs at each corner; they place the decision pins'
+edges and set a settling term below 1e-6. Its stage block runs give no offset at the reference
+levels, so the model converts without the transistors' offset (-0.10 LSB at tt, up to 25 LSB
+under mismatch). The OTA noise is integrated from 10 kHz, so flicker noise is left out, and
+slewing is not modelled. On the drawn array the trim words lie 0.025% above the residue gains
+of the transistors, half the limit of 0.05%, and the source of that offset was not traced.
+
+After the CI run the controller's SDC was widened to enclose the clock_gen bench's decision
+delays too (2.81 to 5.36 ns, from 2.82 to 5.32 ns). The flow was rerun alone under
+`signoff sim` on that SDC, not in a whole CI run, and gave a setup slack of 34.62 ns, a hold
+slack of 0.139 ns and no routing violation (19.3 CPU minutes).
