@@ -115,7 +115,7 @@ The controller pins are listed in the table below.
 3. Electrical characteristics
 =============================
 
-Every figure in this section and the next comes from the CI run of commit 4e55192 on
+Every figure in this section and the next comes from the CI run of commit 64a4092 on
 2026-12-21 (`.ci/run` on a clean clone, SIGNOFF OPEN with the items of the pending list
 open). The column Source says what was simulated: the transistors (every block from its
 schematic, with estimated wire loads, and the capacitor array extracted from its layout), or
@@ -383,20 +383,18 @@ The timing figures are given in the table below.
      - 177
      - RTL
    * - Controller setup slack, routed, slow and fast corners (ns)
-     - 34.60
+     - 34.62
      -
      - OpenROAD, 5% derate
    * - Controller hold slack, routed, slow and fast corners (ns)
-     - 0.146
+     - 0.139
      -
      - OpenROAD, 5% derate
 
 The controller is routed with the stock sky130_fd_sc_hd flow with no routing violation. Its
-SDC bounds the decision pins' input delay after both clock edges by the transistors' clock to
-decision delays. The figures above come from the CI run with 2.82 to 5.32 ns. The SDC now
-takes 2.81 to 5.36 ns, to enclose the clock_gen bench's 2.86 to 5.35 ns as well, and
-the flow rerun alone on it (`signoff sim`, not a whole CI run) gives a setup slack of
-34.62 ns, a hold slack of 0.139 ns and no routing violation.
+SDC bounds the decision pins' input delay after both clock edges by 2.81 to 5.36 ns, which
+encloses the transistors' clock-to-decision delays in the convert bench (2.820 to 5.323 ns)
+and in the clock_gen bench (2.86 to 5.35 ns).
 
 5. Trim procedure
 =================
@@ -430,7 +428,7 @@ range, as a ramp linear in time spreads it; random inputs wander too much in den
 The trim was checked at tt against the transistors. The trim bench runs the residue runs of
 both paths at two DC inputs and the model's production trim, once on the drawn array and
 once on a copy whose sampling capacitors are edited by +1% in path A and -0.6% in path B. The
-results are given in the table below (CI run of 4e55192, extracted array).
+results are given in the table below (CI run of 64a4092, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +458,7 @@ the solver finds each gain within 0.0064% (pytest cases).
 =========
 
 The DNL and INL of the trimmed model at ff_hot, the corner with the largest DNL, are shown
-below (CI run of 4e55192, 19,000-conversion ramp from -0.64 to +0.64 V with the model's
+below (CI run of 64a4092, 19,000-conversion ramp from -0.64 to +0.64 V with the model's
 noise). The DNL is quantized by the ramp's 17 conversions a code.
 
 .. image:: plots/model_linearity.png

@@ -92,7 +92,7 @@ a line, d1 in raw[23:22], with anything after '#' ignored. telcyc.trim.trim(reco
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4e55192
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 64a4092
 (2026-12-21, 8 cores), which ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the
 capacitor array. The capacitor array is simulated as extracted from its layout (wiring
 capacitance included) and every other block from its schematic with estimated wire loads,
@@ -160,8 +160,8 @@ The rows judged at tt alone on the trim and the controller are given in the tabl
 | trim_words: trim words against the transistors' residue gains, and against the known edit (%) | ≤ 0.05 | 0.025 |
 | controller_bench: failed checks of the controller bench around the model | 0 | 0 |
 | controller_reset: unknown outputs after reset | 0 | 0 |
-| controller_setup_slack: worst setup slack, slow and fast corners, routed (ns) | ≥ 0 | 34.60 |
-| controller_hold_slack: worst hold slack, slow and fast corners, routed (ns) | ≥ 0 | 0.146 |
+| controller_setup_slack: worst setup slack, slow and fast corners, routed (ns) | ≥ 0 | 34.62 |
+| controller_hold_slack: worst hold slack, slow and fast corners, routed (ns) | ≥ 0 | 0.139 |
 | controller_route: routing violations | 0 | 0 |
 | sequencer: failed checks of the sequencer testbench | 0 | 0 |
 
@@ -198,29 +198,28 @@ there.
 
 The CPU minutes of each bench in the same CI run are given in the table below, summed over
 its corners and samples, with every core loaded. A whole-macro run at the conversion benches'
-tolerances cost 1.2 to 1.5 CPU minutes per simulated microsecond, and 3.4 to 3.6 at the
+tolerances cost 1.1 CPU minutes per simulated microsecond, and 3.1 to 3.4 at the
 settling tolerance; doc/tolerance.rst gives the study that chose them.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| path_gain | 16 mismatch samples at tt | 99 |
-| startup | 4 corners, two runs each | 56 |
-| convert | 4 corners, two conversion runs, the model's block runs at the corner and at 1.8 V, 27 C, trim and DC conversions on the model | 52 |
-| model | 4 corners and 8 mismatch samples at tt; block runs, trim ramp, linearity ramp and sine | 31 |
-| settling | 4 corners, two runs each | 30 |
-| controller_flow | one ORFS run on two cores | 17 |
-| trim | tt: two residue runs and two sets of model block runs and trims | 13 |
-| planted faults | the ladder fault reruns the model at 4 corners | about 12 |
-| clock_gen | 4 corners | 9 |
+| path_gain | 16 mismatch samples at tt | 85 |
+| startup | 4 corners, two runs each | 51 |
+| convert | 4 corners, two conversion runs, the model's block runs at the corner and at 1.8 V, 27 C, trim and DC conversions on the model | 43 |
+| settling | 4 corners, two runs each | 28 |
+| model | 4 corners and 8 mismatch samples at tt; block runs, trim ramp, linearity ramp and sine | 20 |
+| controller_flow | one ORFS run on two cores | 15 |
+| trim | tt: two residue runs and two sets of model block runs and trims | 11 |
+| planted faults | the ladder fault reruns the model at 4 corners | about 8 |
+| clock_gen | 4 corners | 8 |
 | comparator | 16 mismatch samples at tt | 2 |
 | bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 5 |
 | cap_array configuration, sequencer, controller_bench | | under 1 |
-| total | | about 327 |
+| total | | about 275 |
 
-The whole of `.ci/run` took 52 minutes of wall time on 8 cores, over the aim of 45 and within
-the bound of 60. For the first half of the run two other ngspice runs shared the machine. The
-controller flow starts late in the run, because sign-off runs the benches in the order of
-their rows, and its 12 minutes on two cores end the specification's part of the run.
+The whole of `.ci/run` took 40 minutes of wall time on 8 cores. The controller flow starts
+late in the run, because sign-off runs the benches in the order of their rows, and its 12
+minutes on two cores end the specification's part of the run.
 
 ## 5. Commands
 
@@ -302,8 +301,3 @@ levels, so the model converts without the transistors' offset (-0.10 LSB at tt, 
 under mismatch). The OTA noise is integrated from 10 kHz, so flicker noise is left out, and
 slewing is not modelled. On the drawn array the trim words lie 0.025% above the residue gains
 of the transistors, half the limit of 0.05%, and the source of that offset was not traced.
-
-After the CI run the controller's SDC was widened to enclose the clock_gen bench's decision
-delays too (2.81 to 5.36 ns, from 2.82 to 5.32 ns). The flow was rerun alone under
-`signoff sim` on that SDC, not in a whole CI run, and gave a setup slack of 34.62 ns, a hold
-slack of 0.139 ns and no routing violation (19.3 CPU minutes).
