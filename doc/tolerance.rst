@@ -160,3 +160,42 @@ which at reltol 5e-4 came out 25 to 50 mV wrong, so it runs at reltol 1e-4 as we
 Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
 it to 1 for the whole circuit. The runs of sections 2 and 3 took about 92 CPU minutes, and
 the earlier exploratory runs named in section 1 about 110 more.
+
+5. Model records
+================
+
+The model bench judges code-density DNL and INL on a ramp of 19,000 conversions (about 17 a
+code) and SNDR on 8192 conversions of a coherent sine. The model's parameters of the CI run of
+64a4092 at ff_hot, the corner with the largest DNL and the lowest SNDR, were run again with
+longer records and other noise seeds (about 4 CPU minutes). The results are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - DNL (LSB)
+     - INL (LSB)
+     - SNDR (dB)
+   * - ramp of 19,000, sine of 8192 (the bench)
+     - 0.44
+     - 0.42
+     - 59.04
+   * - ramp of 38,000, sine of 16,384
+     - 0.35
+     - 0.27
+     - 59.02
+   * - ramp of 76,000
+     - 0.22
+     - 0.27
+     -
+   * - sine of 8192, noise seeds 5 and 6
+     -
+     -
+     - 58.86, 59.12
+
+The SNDR has converged within 0.02 dB, and the seed moves it by 0.15 dB. The DNL has not
+converged at the bench's ramp: with 17 conversions a code, the count of each code moves in
+steps of 0.06 LSB and the noise spreads it, so the bench's DNL lies above the converter's own
+by about 0.2 LSB at ff_hot. The INL settles near 0.27 LSB from 38,000 conversions. Both
+errors lie on the side of the limit, so the rows dnl and inl judge a pessimistic figure.
