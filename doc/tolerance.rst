@@ -198,4 +198,4 @@ The SNDR has converged within 0.02 dB, and the seed moves it by 0.15 dB. The DNL
 converged at the bench's ramp: with 17 conversions a code, the count of each code moves in
 steps of 0.06 LSB and the noise spreads it, so the bench's DNL lies above the converter's own
 by about 0.2 LSB at ff_hot. The INL settles near 0.27 LSB from 38,000 conversions. Both
-errors lie on the side of the limit, so the rows dnl and inl judge a pessimistic figure.
+errors make the figures larger, so the rows dnl and inl judge pessimistic figures.
