@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from telcyc.bench import child_cpu_seconds  # noqa: E402
 from telcyc.model import ModelParameters  # noqa: E402
 from telcyc.reconstruct import RecordError, check_word, reconstruct_raw, word_from_gain  # noqa: E402
 
@@ -127,14 +127,13 @@ def main(argv):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/controller_bench"))
     options = parser.parse_args(argv)
 
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = child_cpu_seconds()
     try:
         log, failures, unknowns, checked, mismatches = run(options.workdir)
     except BenchError as error:
         print(f"controller_bench failed: {error}", file=sys.stderr)
         return 1
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ended.ru_utime + ended.ru_stime) - (started.ru_utime + started.ru_stime)
+    cpu = child_cpu_seconds() - started
 
     for line in log.splitlines():
         if line.startswith(("FAIL ", "UNKNOWN ", "checked ")):

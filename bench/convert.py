@@ -3,14 +3,13 @@
 # convert.py: DC conversions of the whole macro
 # ==============================================================================
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
 from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
 from telcyc.measure import decision_delays, offset_and_gain_error  # noqa: E402
 from telcyc.model import DcInputs, run_model  # noqa: E402
@@ -31,7 +30,7 @@ def main(argv):
     setting = bench_setting(options)
     inputs = INPUTS[:options.inputs]
     workdir = Path(setting.workdir)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = child_cpu_seconds()
 
     # Conversions at the corner, two runs side by side, beside the model's block runs of this die
     half = (len(inputs) + 1) // 2
@@ -70,8 +69,7 @@ def main(argv):
     low = min(pair[0] for pair in delays)
     high = max(pair[1] for pair in delays)
     power = sum(result.power() * len(result.run.inputs) for result in conversions) / len(inputs)
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ended.ru_utime + ended.ru_stime) - (started.ru_utime + started.ru_stime)
+    cpu = child_cpu_seconds() - started
 
     figure("code_error_lsb", max(abs(error) for error in errors))
     figure("model_error_lsb", max(abs(modelled - code) for modelled, code in zip(model.codes, codes)))

@@ -3,23 +3,22 @@
 # model.py: linearity and SNDR of the trimmed real-number model
 # ==============================================================================
 
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
 from telcyc.linearity import code_density, sndr, spectrum  # noqa: E402
-from telcyc.model import Ramp, Sine, run_model  # noqa: E402
-from telcyc.production import die_parameters, noise_seed, trim_die  # noqa: E402
+from telcyc.model import Sine, run_model  # noqa: E402
+from telcyc.production import TRIM_RAMP, die_parameters, noise_seed, trim_die  # noqa: E402
 from telcyc.reconstruct import gain_from_word, word_from_gain  # noqa: E402
 from telcyc.trim import TrimError  # noqa: E402
 
 import numpy as np  # noqa: E402
 
-# Linearity ramp at the corner, as the trim ramp but on its own noise
-RAMP = Ramp(-0.64, 0.64, 19000)
+# Linearity ramp at the corner: the trim ramp, on its own noise
+RAMP = TRIM_RAMP
 
 # Coherent sine: 821 cycles in 8192 conversions at 1 MS/s is 100.2 kHz, 0.5 dB below full scale
 SINE = Sine(0.566, 821, 8192)
@@ -30,7 +29,7 @@ def main(argv):
     options = parser.parse_args(argv)
     setting = bench_setting(options)
     workdir = Path(setting.workdir)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = child_cpu_seconds()
 
     # Block runs of this die, then its trim at 1.8 V and 27 C
     die = die_parameters(setting)
@@ -62,8 +61,7 @@ def main(argv):
     if density.missing:
         print("missing codes: " + " ".join(str(code) for code in density.missing))
 
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ended.ru_utime + ended.ru_stime) - (started.ru_utime + started.ru_stime)
+    cpu = child_cpu_seconds() - started
     figure("dnl_max_lsb", density.dnl_max)
     figure("inl_max_lsb", density.inl_max)
     figure("missing_codes", len(density.missing))

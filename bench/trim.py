@@ -3,7 +3,6 @@
 # trim.py: model trim words against transistor residue gains
 # ==============================================================================
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -11,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
+from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
 from telcyc.macro import RESIDUE_OPTIONS, MacroRun, run_all  # noqa: E402
 from telcyc.netlist import scale_sampling_capacitors  # noqa: E402
 from telcyc.production import die_parameters, noise_seed, trim_die  # noqa: E402
@@ -38,7 +37,7 @@ def main(argv):
     workdir = Path(setting.workdir)
     if setting.vdd != 1.8 or setting.temp != 27:
         raise SystemExit("trim failed: the words are compared at 1.8 V and 27 C only")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = child_cpu_seconds()
 
     # The design as drawn, and a copy with the edited array
     designs = {
@@ -82,8 +81,7 @@ def main(argv):
         print(f"path {path.upper()} edited by {(EDIT[path] - 1) * 100:+.1f}% of Cs: trim {words['edited'][index]:.6f}, "
               f"expected {want:.6f}, off by {move:+.4f}%")
 
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ended.ru_utime + ended.ru_stime) - (started.ru_utime + started.ru_stime)
+    cpu = child_cpu_seconds() - started
     figure("word_error_pct", max(errors + moves))
     figure("gain_error_pct", max(errors))
     figure("move_error_pct", max(moves))

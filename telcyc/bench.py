@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -110,6 +111,12 @@ def run_ngspice(deck, workdir, name, timeout=3600):
     if match:
         raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log_path}")
     return log
+
+
+def child_cpu_seconds():
+    """CPU seconds of every finished child process so far; differences time a stretch of runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def compile_controller(workdir):

@@ -2,12 +2,11 @@
 # macro.py: whole-macro transient with the controller in d_cosim
 # ==============================================================================
 
-import resource
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from telcyc.bench import SimulationError, compile_controller, levels, read_vectors, run_ngspice
+from telcyc.bench import SimulationError, child_cpu_seconds, compile_controller, levels, read_vectors, run_ngspice
 from telcyc.measure import mean_power, value_at
 from telcyc.reconstruct import DECISIONS, RecordError, parse_record
 
@@ -233,7 +232,7 @@ class MacroRun:
         if record.exists():
             record.unlink()
         header = setting.header
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = child_cpu_seconds()
         control = self.control_start
         # A run from a supply ramp starts from nothing, and one with control_start from the
         # CMFB control held there; every other one from a settled CMFB.
@@ -241,8 +240,7 @@ class MacroRun:
             log = run_ngspice(self.servo_netlist(header, setting.cells), workdir, f"{self.name}_op")
             control = read_echo(log, "common mode control")
         run_ngspice(self.netlist(header, setting.cells, control), workdir, self.name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        cpu = child_cpu_seconds() - before
         waves = read_vectors(workdir / f"{self.name}.dat", self.vectors())
         if not record.exists():
             raise SimulationError(f"{self.name}: the controller wrote no record")

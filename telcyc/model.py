@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import resource
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from telcyc.bench import SimulationError, levels, run_ngspice
+from telcyc.bench import SimulationError, child_cpu_seconds, levels, run_ngspice
 from telcyc.corners import ROOT
 from telcyc.measure import MeasurementError
 from telcyc.reconstruct import RecordError, parse_raw
@@ -1020,14 +1019,13 @@ def block_runs(setting):
     workdir.mkdir(parents=True, exist_ok=True)
     for stale in list(workdir.glob("loop_*.dat")) + list(workdir.glob("noise_*.dat")):
         stale.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(run_deck, blocks_deck(setting), workdir, "model_blocks")
         comparator = pool.submit(run_deck, comparator_deck(setting), workdir, "model_comparator")
         blocks_log = blocks.result()
         comparator_log = comparator.result()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = child_cpu_seconds() - before
 
     params, figures = parameters_from_runs(workdir, blocks_log, comparator_log)
     figures["cpu_s"] = cpu

@@ -7,8 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from telcyc import model as model_module
-from telcyc.model import Ramp, run_model
+from telcyc.model import Ramp, block_runs, run_model
 from telcyc.reconstruct import gain_from_word
 from telcyc.trim import trim
 
@@ -42,7 +41,7 @@ def noise_seed(offset=0):
 def _parameters(job):
     setting, path = job
     path.parent.mkdir(parents=True, exist_ok=True)
-    model_module.block_runs(setting).write(path)
+    block_runs(setting).write(path)
 
 
 def die_parameters(setting, name="model"):
