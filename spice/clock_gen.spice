@@ -124,18 +124,22 @@ xlpl      dl      gnb     gn      pl      plb     vddd    vssd    clock_gen_latc
 * amplify terms
 xam2      p2i     r2      am2n    vddd    vssd    clock_gen_nand2
 
-* tracking
+* Tracking. The bridge t1·t2 holds tracking through the gaps inside h12 to
+* h15, so the bootstrapped switches and the OTA reset stay closed from the
+* start of h12 to the end of h15. t1 falls early in h15, so the sample still
+* closes with p2i.
 xtk1      p1i     t1      tk1n    vddd    vssd    clock_gen_nand2
 xtk2      p2i     t2      tk2n    vddd    vssd    clock_gen_nand2
-xtk       tk1n    tk2n    tk      vddd    vssd    clock_gen_nand2
+xtkt      t1      t2      tktn    vddd    vssd    clock_gen_nand2
+xtk       tk1n    tk2n    tktn    tk      vddd    vssd    clock_gen_nand3
 
-* top plates, on the early phases
+* top plates, on the early phases, bridged like tracking
 xta1      e1      t1      ta1n    vddd    vssd    clock_gen_nand2
 xta2      e2      tr2     ta2n    vddd    vssd    clock_gen_nand2
-xta       ta1n    ta2n    ta      vddd    vssd    clock_gen_nand2
+xta       ta1n    ta2n    tktn    ta      vddd    vssd    clock_gen_nand3
 xtb1      e1      tr1     tb1n    vddd    vssd    clock_gen_nand2
 xtb2      e2      t2      tb2n    vddd    vssd    clock_gen_nand2
-xtb       tb1n    tb2n    tb      vddd    vssd    clock_gen_nand2
+xtb       tb1n    tb2n    tktn    tb      vddd    vssd    clock_gen_nand3
 
 * sampling terms, on the mid phases
 xsm1      m1      r1      sm1n    vddd    vssd    clock_gen_nand2
