@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module telcyc_ctrl (
+module telcyc_ctrl #(
+    parameter int STARTUP_CLOCKS = 16
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -44,7 +46,28 @@ module telcyc_ctrl (
     logic        wanted;
     logic        converting;
 
+    // -------------------------------------------------------------------------
+    // Start-up hold
+    // -------------------------------------------------------------------------
+
+    // From reset the frame counter waits at cycle 5 for STARTUP_CLOCKS rising edges.
+    // The enables follow cycle_next, which is then a tracking cycle, so both paths
+    // track and the OTA stays in reset until the common mode has settled. The first
+    // rising edge after the hold begins h12 of the first frame.
+    localparam int WAIT_BITS = $clog2(STARTUP_CLOCKS + 1) + 1;
+
+    logic [WAIT_BITS-1:0] waiting;
+    logic                 held;
+
+    assign held       = (waiting != '0);
     assign cycle_next = cycle + 3'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            waiting <= WAIT_BITS'(STARTUP_CLOCKS);
+        else if (held)
+            waiting <= waiting - 1'b1;
+    end
 
     // -------------------------------------------------------------------------
     // Stage weights
@@ -172,7 +195,8 @@ module telcyc_ctrl (
             converting <= 1'b0;
             sum        <= '0;
         end else begin
-            cycle  <= cycle_next;
+            if (!held)
+                cycle <= cycle_next;
             run2   <= (cycle_next <= LAST_RUN);
             track2 <= (cycle_next >= FIRST_TRACK);
 

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module ctrl_cosim (
+module ctrl_cosim #(
+    parameter int STARTUP_CLOCKS = 16
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -26,7 +28,7 @@ module ctrl_cosim (
     logic [15:0] weight_a = 16'h8000;
     logic [15:0] weight_b = 16'h8000;
 
-    telcyc_ctrl controller (.*);
+    telcyc_ctrl #(.STARTUP_CLOCKS(STARTUP_CLOCKS)) controller (.*);
 
     // Each valid conversion is written as its raw word and the time it came out
     initial begin

@@ -10,6 +10,7 @@ module telcyc_ctrl_tb;
     localparam real SETUP  = 1.0;
     localparam real SETTLE = 0.5;
     localparam int  FRAMES = 16;
+    localparam int  STARTUP = 16;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -30,7 +31,7 @@ module telcyc_ctrl_tb;
     logic [23:0] sent [FRAMES];
     bit          marked [FRAMES];
 
-    telcyc_ctrl dut (.*);
+    telcyc_ctrl #(.STARTUP_CLOCKS(STARTUP)) dut (.*);
 
     always #(HALF) clk = ~clk;
 
@@ -43,13 +44,18 @@ module telcyc_ctrl_tb;
     // Frame position
     // -------------------------------------------------------------------------
 
-    // opening is the half period that the latest edge began. The first rising edge after
-    // reset begins h12 of the frame before the first sample.
+    // opening is the half period that the latest edge began, and -1 through the start-up
+    // hold. The first rising edge after STARTUP held ones begins h12 of the frame before
+    // the first sample.
+    int held = 0;
     always @(posedge clk or negedge clk) begin
-        if (!rst_n)
+        if (!rst_n) begin
             opening = -1;
-        else if (opening >= 0)
+            held = 0;
+        end else if (opening >= 0)
             opening = (opening + 1) % 16;
+        else if (clk && held < STARTUP)
+            held++;
         else if (clk)
             opening = 12;
         if (opening == 0)
@@ -122,6 +128,18 @@ module telcyc_ctrl_tb;
                                        h, enable_name(k), moment - changed[k]));
                 end
             end
+        end
+    end
+
+    // Through the hold no path may reach the OTA outputs, and once the first edges have
+    // passed both paths track, which also keeps the OTA in reset
+    always @(posedge clk or negedge clk) begin
+        #(SETTLE);
+        if (rst_n && opening < 0 && held > 0) begin
+            if ({run1, hold1, run2} !== 3'b000)
+                fail($sformatf("run1, hold1, run2 = %b in the start-up hold", {run1, hold1, run2}));
+            if (held > 1 && {track1, track2} !== 2'b11)
+                fail($sformatf("track1, track2 = %b in the start-up hold", {track1, track2}));
         end
     end
 

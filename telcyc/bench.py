@@ -119,11 +119,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def compile_controller(workdir):
-    """Compile the controller and its d_cosim wrapper for Icarus."""
+def compile_controller(workdir, startup_clocks):
+    """Compile the controller and its d_cosim wrapper for Icarus, with its start-up hold."""
     target = Path(workdir) / "ctrl_cosim.vvp"
     sources = [ROOT / "tb" / "ctrl_cosim.sv", ROOT / "rtl" / "telcyc_ctrl.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in sources],
+    hold = f"-Pctrl_cosim.STARTUP_CLOCKS={int(startup_clocks)}"
+    result = subprocess.run(["iverilog", "-g2012", hold, "-o", str(target)] + [str(s) for s in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")

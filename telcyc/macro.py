@@ -2,11 +2,12 @@
 # macro.py: whole-macro transient with the controller in d_cosim
 # ==============================================================================
 
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from telcyc.bench import SimulationError, child_cpu_seconds, compile_controller, levels, read_vectors, run_ngspice
+from telcyc.bench import ROOT, SimulationError, child_cpu_seconds, compile_controller, levels, read_vectors, run_ngspice
 from telcyc.measure import mean_power, value_at
 from telcyc.reconstruct import DECISIONS, RecordError, parse_record
 
@@ -19,11 +20,24 @@ VREFN = 0.5
 VCM = 0.8
 BIAS_CURRENT = 10e-6
 
-# Half periods from the first rising edge: reset is released in the first high half, so
-# the first frame's h12 starts at edge 2 and frame f samples at edge 6 + 16 f.
+# Half periods from the first rising edge. Reset is released in the first high half, the
+# controller then holds both paths tracking for its start-up count of clocks, so the first
+# frame's h12 starts at edge 2 + 2 n and frame f samples at edge 6 + 2 n + 16 f.
 RESET_EDGE = 0
 FIRST_SAMPLE_EDGE = 6
 FRAME_EDGES = 16
+
+
+def product_startup_clocks():
+    """The controller's own start-up count, STARTUP_CLOCKS of rtl/telcyc_ctrl.sv."""
+    text = (ROOT / "rtl" / "telcyc_ctrl.sv").read_text()
+    found = re.findall(r"parameter\s+int\s+STARTUP_CLOCKS\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise SimulationError("rtl/telcyc_ctrl.sv has no single STARTUP_CLOCKS parameter")
+    return int(found[0])
+
+
+STARTUP_CLOCKS = product_startup_clocks()
 
 # SC CMFB control node, which has no DC path of its own
 CMFB_CONTROL = "xcore.xstage.xota.ctl"
@@ -54,6 +68,7 @@ class MacroRun:
     options: str = CODE_OPTIONS
     control_start: float = None
     last_edge: int = None
+    startup: int = STARTUP_CLOCKS
 
     # --------------------------------------------------------------------------
     # Clock schedule
@@ -77,7 +92,7 @@ class MacroRun:
         return times
 
     def sample_edge(self, frame):
-        return FIRST_SAMPLE_EDGE + FRAME_EDGES * frame
+        return FIRST_SAMPLE_EDGE + 2 * self.startup + FRAME_EDGES * frame
 
     def edge_count(self):
         # the last frame's decisions come out as its h12 ends, 13 edges after its sample
@@ -227,7 +242,7 @@ class MacroRun:
     def run(self, setting):
         workdir = Path(setting.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
-        compile_controller(workdir)
+        compile_controller(workdir, self.startup)
         record = workdir / "raw_record.txt"
         if record.exists():
             record.unlink()
