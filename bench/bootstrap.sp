@@ -23,11 +23,9 @@ rsupd  supd   vddd   1
 * Track phase through the clock_gen drivers
 * ------------------------------------------------------------------------------
 
-* 250 ns of tracking at 1, 2 and 3 us. The second track drops for 3 ns in its
-* middle, as trk does in each non-overlap gap of the macro's tracking phases.
+* 250 ns of tracking at 1, 2 and 3 us
 vclk   clk    0      pwl(0 0 1u 0 1.0005u {vdd} 1.25u {vdd} 1.2505u 0
-+                        2u 0 2.0005u {vdd} 2.125u {vdd} 2.1255u 0 2.1285u 0 2.129u {vdd}
-+                        2.25u {vdd} 2.2505u 0
++                        2u 0 2.0005u {vdd} 2.25u {vdd} 2.2505u 0
 +                        3u 0 3.0005u {vdd} 3.25u {vdd} 3.2505u 0)
 rclk   clk    tk     1k
 xdrvon tk     trk    vddd   0      clock_gen_buf2

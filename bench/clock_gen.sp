@@ -179,7 +179,7 @@ cw_rzb_b  rzb_b   0  15f
 
 .control
 save v(clk) v(qhi) v(qlo) v(xclk.dh) v(xclk.dl) i(vsupd) i(vsupa) v(outp_s) v(outn_s)
-save v(p1) v(p1b) v(p2) v(p2b) v(rst) v(rstb) v(strobe) v(dec_hi) v(dec_lo) v(trk) v(trkb)
+save v(p1) v(p1b) v(p2) v(p2b) v(rst) v(rstb) v(rsti) v(strobe) v(dec_hi) v(dec_lo) v(trk) v(trkb)
 save v(top_a) v(conn_a) v(so_a) v(sob_a) v(fo_a) v(fob_a) v(rhi_a) v(rhib_a) v(rlo_a) v(rlob_a) v(rz_a) v(rzb_a)
 save v(top_b) v(conn_b) v(so_b) v(sob_b) v(fo_b) v(fob_b) v(rhi_b) v(rhib_b) v(rlo_b) v(rlob_b) v(rz_b) v(rzb_b)
 tran 10p 1395n 0 1n
@@ -403,6 +403,27 @@ while j lt 22
 end
 
 * ------------------------------------------------------------------------------
+* Tracking without gaps
+* ------------------------------------------------------------------------------
+
+* trk, rst and rsti stay high and trkb low from the h12 late rise to the end
+* of h15, through the three gaps inside tracking
+let ia = floor((t0 + 5n)/dt)
+let ib = floor((t0 + 2*per - 1n)/dt)
+let track_breaks = 0
+foreach n trk rst rsti
+  if vecmin(v($n)[ia,ib]) lt h
+    let track_breaks = track_breaks + 1
+  end
+end
+foreach n trkb rstb
+  if vecmax(v($n)[ia,ib]) gt h
+    let track_breaks = track_breaks + 1
+  end
+end
+let phase_errors = phase_errors + track_breaks
+
+* ------------------------------------------------------------------------------
 * Driver edges, 10% to 90%
 * ------------------------------------------------------------------------------
 
@@ -458,6 +479,7 @@ echo "decide_ns = $&decide_ns"
 echo "decide_margin_ns = $&decide_margin_ns"
 echo "edge_ns = $&edge_ns"
 echo "errors = $&errors"
+echo "track_breaks = $&track_breaks"
 echo "phase_errors = $&phase_errors"
 echo "power_mw = $&power"
 echo "comparator_power_uw = $&power_cmp"

@@ -32,16 +32,17 @@ class ReportError(ValueError):
 # Reports
 # ------------------------------------------------------------------------------
 
-def read_corner_slack(text):
-    """{(corner, check): slack_ns} from 6_corner_slack.rpt, every corner and check once."""
+def read_corner_paths(text):
+    """{(corner, check): (slack_ns, startpoint, endpoint)} from 6_corner_slack.rpt, every
+    corner and check once."""
     slacks = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 3 or words[0] not in CORNERS or words[1] not in CHECKS:
-            raise ReportError(f"slack report line {number} is not 'corner check slack': {line!r}")
-        corner, check, value = words
+        if len(words) != 5 or words[0] not in CORNERS or words[1] not in CHECKS:
+            raise ReportError(f"slack report line {number} is not 'corner check slack start end': {line!r}")
+        corner, check, value, start, end = words
         try:
             slack = float(value)
         except ValueError:
@@ -50,12 +51,17 @@ def read_corner_slack(text):
             raise ReportError(f"slack report line {number}: {value!r} is not a finite slack")
         if (corner, check) in slacks:
             raise ReportError(f"slack report gives {corner} {check} twice")
-        slacks[(corner, check)] = slack
+        slacks[(corner, check)] = (slack, start, end)
 
     missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
     if missing:
         raise ReportError(f"slack report has no {', '.join(missing)}")
     return slacks
+
+
+def read_corner_slack(text):
+    """{(corner, check): slack_ns} from 6_corner_slack.rpt."""
+    return {key: row[0] for key, row in read_corner_paths(text).items()}
 
 
 def worst_slack(slacks, check):
@@ -117,7 +123,8 @@ def read_flow(workdir):
         if not path.is_file():
             raise ReportError(f"the flow wrote no {path}")
 
-    slacks = read_corner_slack(paths["slack"].read_text())
+    rows = read_corner_paths(paths["slack"].read_text())
+    slacks = {key: row[0] for key, row in rows.items()}
     setup = worst_slack(slacks, "setup")
     hold = worst_slack(slacks, "hold")
 
@@ -130,7 +137,7 @@ def read_flow(workdir):
     logged = read_route_log(paths["route"].read_text())
     if violations != logged:
         raise ReportError(f"the DRC report lists {violations} violations and the route log {logged}")
-    return setup, hold, violations, slacks
+    return setup, hold, violations, rows
 
 
 # ------------------------------------------------------------------------------
@@ -163,13 +170,13 @@ def main(argv):
 
     try:
         cpu = None if options.reports_only else run_flow(workdir)
-        setup, hold, violations, slacks = read_flow(workdir)
+        setup, hold, violations, rows = read_flow(workdir)
     except ReportError as error:
         print(f"controller_flow failed: {error}", file=sys.stderr)
         return 1
 
-    for (corner, check), slack in sorted(slacks.items()):
-        print(f"{corner} {check} slack {slack:.4f} ns")
+    for (corner, check), (slack, start, end) in sorted(rows.items()):
+        print(f"{corner} {check} slack {slack:.4f} ns, from {start} to {end}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"drc_violations = {violations}")

@@ -10,16 +10,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
-from telcyc.macro import MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
-from telcyc.measure import decision_delays, offset_and_gain_error  # noqa: E402
+from telcyc.macro import SETTLED_STARTUP_CLOCKS, MacroRun, cpu_minutes_per_us, run_all  # noqa: E402
+from telcyc.measure import decision_delays, offset_and_gain_error, threshold_check  # noqa: E402
 from telcyc.model import DcInputs, run_model  # noqa: E402
 from telcyc.production import die_parameters, noise_seed, trim_die  # noqa: E402
 from telcyc.reconstruct import CODE_BITS, ideal_code, reconstruct  # noqa: E402
 
 VREF = 0.6
 
-# Eight differential inputs over full scale, none on a code edge or a threshold
-INPUTS = [-0.5512, -0.4087, -0.2641, -0.1194, 0.0317, 0.1762, 0.3309, 0.5236]
+# Eight differential inputs over full scale, none on a code edge. Four of them sit at code
+# centres 27.5 mV beyond and inside ±Vref/4, so that d1 tests each comparator on both sides.
+INPUTS = [-0.5512, -0.3521, -0.17754, -0.12246, 0.12246, 0.17754, 0.3309, 0.5236]
+
+# Every decision whose residue lies more than this beyond a threshold must be taken, and
+# every one more than this inside must be 0
+THRESHOLD = VREF / 4
+THRESHOLD_MARGIN = 25e-3
 
 
 def main(argv):
@@ -34,9 +40,10 @@ def main(argv):
 
     # Conversions at the corner, two runs side by side, beside the model's block runs of this die
     half = (len(inputs) + 1) // 2
-    jobs = [(MacroRun(inputs[:half], setting.vdd, name="convert_1"), setting)]
+    jobs = [(MacroRun(inputs[:half], setting.vdd, name="convert_1", startup=SETTLED_STARTUP_CLOCKS), setting)]
     if inputs[half:]:
-        jobs.append((MacroRun(inputs[half:], setting.vdd, name="convert_2"), setting))
+        jobs.append((MacroRun(inputs[half:], setting.vdd, name="convert_2", startup=SETTLED_STARTUP_CLOCKS),
+                     setting))
     with ThreadPoolExecutor(max_workers=2) as pool:
         macro = pool.submit(run_all, jobs)
         die = pool.submit(die_parameters, setting)
@@ -61,6 +68,17 @@ def main(argv):
         print(f"input {vin:+.4f} V: code {code:4d}, ideal {want:4d}, error {code - want:+d}, model {modelled:4d}")
 
     offset, gain_error = offset_and_gain_error(inputs, codes, VREF, CODE_BITS)
+
+    # Each decision d_k against the residue r_(k-1) at the edge that ends its phase
+    residues = [value for result in conversions for frame in range(result.run.frames)
+                for value in result.residues(frame)]
+    broken, left, decided = threshold_check(residues, [d for frame in decisions for d in frame],
+                                            THRESHOLD, THRESHOLD_MARGIN)
+    print(f"{len(residues)} decisions against ±{THRESHOLD * 1e3:.0f} mV: {broken} outside the rule; "
+          + (f"largest residue beyond a threshold left at 0 {left * 1e3:.1f} mV, " if left is not None
+             else "no residue beyond a threshold left at 0, ")
+          + (f"smallest residue inside decided {decided * 1e3:.1f} mV" if decided is not None
+             else "no residue inside decided"))
     delays = []
     for result in conversions:
         waves = result.waves
@@ -73,6 +91,11 @@ def main(argv):
 
     figure("code_error_lsb", max(abs(error) for error in errors))
     figure("model_error_lsb", max(abs(modelled - code) for modelled, code in zip(model.codes, codes)))
+    figure("threshold_misses", broken)
+    if left is not None:
+        figure("beyond_left_mv", left * 1e3)
+    if decided is not None:
+        figure("inside_decided_mv", decided * 1e3)
     figure("offset_lsb", offset)
     figure("gain_error_pct", gain_error)
     figure("power_mw", power * 1e3)

@@ -10,16 +10,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import bench_parser, bench_setting, figure, run_bench  # noqa: E402
-from telcyc.macro import RESIDUE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.macro import RESIDUE_OPTIONS, SETTLED_STARTUP_CLOCKS, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.stage import StageRun  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct, word_from_gain  # noqa: E402
 from telcyc.residue import first_residue_errors, fit_paths, input_referred_lsb, level_errors  # noqa: E402
 
 VREF = 0.6
 
-# Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, each at a code centre.
-# Each path takes all three decisions for any thresholds from 125 to 190 mV, so that its gain
-# and its three levels can be fitted; a die whose thresholds lie further out fits fewer levels.
-INPUTS = [0.16465, -0.15762]
+# Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, and near both ends of
+# full scale, each at a code centre. Each path takes all three decisions for any thresholds
+# from 125 to 190 mV, so that its gain and its three levels can be fitted; a die whose
+# thresholds lie further out fits fewer levels.
+INPUTS = [0.16465, -0.15762, 0.44004, -0.43887]
 
 def main(argv):
     parser = bench_parser("Path gains, reference levels and DC codes of one die.", "path_gain")
@@ -27,7 +29,8 @@ def main(argv):
     options = parser.parse_args(argv)
     setting = bench_setting(options)
 
-    result = MacroRun(INPUTS, setting.vdd, name="path_gain", options=options.options).run(setting)
+    result = StageRun(INPUTS, setting.vdd, name="path_gain", options=options.options,
+                      startup=SETTLED_STARTUP_CLOCKS).run(setting)
     frames = result.residue_frames()
     fit_a, fit_b = fit_paths(frames)
 

@@ -4,12 +4,13 @@
 # ==============================================================================
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import SimulationError, bench_parser, bench_setting, figure, run_bench  # noqa: E402
-from telcyc.macro import FIRST_SAMPLE_EDGE, FINE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
+from telcyc.macro import FINE_OPTIONS, SETTLED_STARTUP_CLOCKS, MacroRun, cpu_minutes, cpu_minutes_per_us  # noqa: E402
 from telcyc.measure import phase_error, sampled_error, single_crossing  # noqa: E402
 
 DUTY = 0.49
@@ -64,15 +65,16 @@ def main(argv):
     probes = ["xcore.conn_a", "xcore.conn_b", "xcore.top_a", "xcore.top_b"]
 
     first = MacroRun([INPUT], vdd, duty=DUTY, name="settling_normal", extra_saves=probes,
-                     options=options.options, last_edge=FIRST_SAMPLE_EDGE + LAST_PHASE + 1).run(setting)
+                     options=options.options, startup=SETTLED_STARTUP_CLOCKS)
+    first = replace(first, last_edge=first.sample_edge(0) + LAST_PHASE + 1).run(setting)
     residues = first.residues(0)[:LAST_PHASE + 1]
     steps = {phase: abs(residues[phase] - residues[phase - 1]) for phase in range(1, LAST_PHASE + 1)}
     pair = max(range(1, LAST_PHASE), key=lambda phase: min(steps[phase], steps[phase + 1]))
     phases = [pair, pair + 1]
 
     stretch = {(0, phase): STRETCHED for phase in phases}
-    slow = MacroRun([INPUT], vdd, duty=DUTY, name="settling_stretched", stretch=stretch, extra_saves=probes,
-                    options=options.options, last_edge=FIRST_SAMPLE_EDGE + phases[-1] + 1).run(setting)
+    slow = replace(first.run, name="settling_stretched", stretch=stretch,
+                   last_edge=first.run.sample_edge(0) + phases[-1] + 1).run(setting)
     for phase in range(phases[-1]):
         moved = abs(slow.differential(slow.run.phase_end(0, phase)) - residues[phase])
         if moved > SAME_DECISIONS:

@@ -24,12 +24,14 @@ VREF = 0.6
 COMMON_MODE = 0.8
 COMMON_MODE_BAND = 50e-3
 BOOST_BAND = 0.02
-TRACK_EDGES = 4
 
-# Within 1 mV of full scale both ways, every bootstrapped switch sees 1.1 V and 0.5 V. At
-# exactly full scale the residue sits on the stage's unstable fixed point and runs out to
-# the rails by d12, which would be judged as an unsettled common mode.
-INPUTS = [0.598, -0.598, 0.598]
+# Within 1 mV of full scale. In the ramp run the input sits at the negative end through the
+# supply ramp and the start-up hold, moves to the positive end before the first frame's
+# tracking and back once it is sampled, so that every bootstrapped switch tracks, samples
+# and holds against both 0.5 V and 1.1 V in one frame. At exactly full scale the residue
+# sits on the stage's unstable fixed point and runs out to the rails by d12, which would be
+# judged as an unsettled common mode.
+FULL_SCALE = 0.598
 
 # The ramp leaves the CMFB control above its settled value and the outputs at ground, which is
 # the state that a control node at the supply gives (checked below). The second run holds the
@@ -84,18 +86,14 @@ def ready_time(result, vdd):
     return max(moments)
 
 
-def first_code_error(result, ready):
-    """Code error of the first conversion whose tracking starts after ready, nominal words."""
+def first_code_error(result):
+    """Code error of the first conversion after the start-up hold, nominal words."""
     run = result.run
-    decisions = result.decisions()
-    for frame, vin in enumerate(run.inputs):
-        tracking = run.edge_time(run.sample_edge(frame) - TRACK_EDGES)
-        if tracking >= ready:
-            code = reconstruct(decisions[frame], 0x8000, 0x8000)
-            print(f"{run.name}: frame {frame} tracks from {tracking * 1e6:.2f} us, "
-                  f"code {code}, ideal {ideal_code(vin, VREF)}")
-            return abs(code - ideal_code(vin, VREF))
-    raise SimulationError(f"{run.name}: no conversion starts after ready within the run")
+    code = reconstruct(result.decisions()[0], 0x8000, 0x8000)
+    vin = run.inputs[0]
+    print(f"{run.name}: first frame samples at {run.sample_time(0) * 1e6:.3f} us after a hold of "
+          f"{run.startup} clocks, code {code}, ideal {ideal_code(vin, VREF)}")
+    return abs(code - ideal_code(vin, VREF))
 
 
 def stress(result, devices):
@@ -115,9 +113,9 @@ def main(argv):
     plates = [f"xcore.xstage.{switch}.{plate}" for switch in SWITCHES for plate in ("top", "bot")]
     saves = sorted(set(nodes + plates + [CMFB_CONTROL]))
     ramp, recovery = run_all([
-        (MacroRun(INPUTS, vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves, options=FINE_OPTIONS),
-         setting),
-        (MacroRun(INPUTS, vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
+        (MacroRun([FULL_SCALE], vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves,
+                  options=FINE_OPTIONS, lead_input=-FULL_SCALE, tail_input=-FULL_SCALE), setting),
+        (MacroRun([FULL_SCALE], vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
     ])
 
     # the ramp must have left the outputs at ground
@@ -145,7 +143,7 @@ def main(argv):
             raise SimulationError(f"{result.run.name}: common mode or boost capacitors never settle")
         print(f"{result.run.name}: ready {ready * 1e6:.3f} us")
         readies.append(ready)
-        code_errors.append(first_code_error(result, ready))
+        code_errors.append(first_code_error(result))
 
     # The second run starts from an operating point, which leaves the boost capacitors with
     # whatever charge it finds, so the switches are judged on the ramp and its conversions,

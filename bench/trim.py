@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
-from telcyc.macro import RESIDUE_OPTIONS, MacroRun, run_all  # noqa: E402
+from telcyc.macro import RESIDUE_OPTIONS, SETTLED_STARTUP_CLOCKS, MacroRun, run_all  # noqa: E402
 from telcyc.netlist import scale_sampling_capacitors  # noqa: E402
 from telcyc.production import die_parameters, noise_seed, trim_die  # noqa: E402
 from telcyc.residue import first_residue_errors, fit_paths, input_referred_lsb  # noqa: E402
@@ -45,7 +45,8 @@ def main(argv):
         "edited": replace(setting, workdir=workdir / "edited",
                           cells=scale_sampling_capacitors(setting.cells, EDIT)),
     }
-    jobs = [(MacroRun(INPUTS, setting.vdd, name=f"residue_{name}", options=RESIDUE_OPTIONS), design)
+    jobs = [(MacroRun(INPUTS, setting.vdd, name=f"residue_{name}", options=RESIDUE_OPTIONS,
+                      startup=SETTLED_STARTUP_CLOCKS), design)
             for name, design in designs.items()]
     with ThreadPoolExecutor(max_workers=len(designs) + 1) as pool:
         residues = pool.submit(run_all, jobs)

@@ -88,8 +88,9 @@ ERROR_PATTERNS = re.compile(r"(?mi)^(error\b|.*\berror:|.*fatal|.*timestep too s
 
 # One thread a run. XSPICE bridges make ngspice drop trtol from 7 to 1, which
 # tripled the time points of a macro run; xtrtol keeps 7, and the macro runs
-# set reltol instead.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\n"
+# set reltol instead. wrdata prints six digits by default, which merges time
+# points less than a picosecond apart after 1 us.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\nset numdgt=12\n"
 
 
 def run_ngspice(deck, workdir, name, timeout=3600):

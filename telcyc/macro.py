@@ -39,6 +39,11 @@ def product_startup_clocks():
 
 STARTUP_CLOCKS = product_startup_clocks()
 
+# Runs from the servo operating point start with the OTA in its reset state and a settled
+# common mode, so they convert without a hold: their first frame's residues agree with the
+# next frame's within 1 uV at the input (doc/tolerance.rst, section 5).
+SETTLED_STARTUP_CLOCKS = 0
+
 # SC CMFB control node, which has no DC path of its own
 CMFB_CONTROL = "xcore.xstage.xota.ctl"
 
@@ -69,6 +74,8 @@ class MacroRun:
     control_start: float = None
     last_edge: int = None
     startup: int = STARTUP_CLOCKS
+    lead_input: float = None
+    tail_input: float = None
 
     # --------------------------------------------------------------------------
     # Clock schedule
@@ -128,17 +135,27 @@ class MacroRun:
 
     def input_sources(self):
         """Each frame's input, changed 100 ns after the previous sample; with a supply ramp the
-        input comes up with the supply, as a source on the same supply would."""
+        input comes up with the supply, as a source on the same supply would. A lead input
+        stands before the first frame and gives way 100 ns before its tracking begins, and a
+        tail input follows the last sample as a next frame's would."""
+        changes = [(self.sample_time(frame - 1) + 100e-9, frame) for frame in range(1, self.frames)]
+        inputs = list(self.inputs)
+        if self.lead_input is not None:
+            inputs = [self.lead_input] + inputs
+            changes = [(self.edge_time(self.sample_edge(0) - 4) - 100e-9, 1)] + [
+                (time, frame + 1) for time, frame in changes]
+        if self.tail_input is not None:
+            inputs.append(self.tail_input)
+            changes.append((self.sample_time(self.frames - 1) + 100e-9, len(inputs) - 1))
         sources = []
         for name, sign in (("vinp", 1), ("vinn", -1)):
-            values = [VCM + sign * vin / 2 for vin in self.inputs]
+            values = [VCM + sign * vin / 2 for vin in inputs]
             points = [f"0 {values[0]:.6f}"]
             if self.supply_ramp:
                 points = ["0 0", f"{self.supply_ramp:.5e} {values[0]:.6f}"]
-            for frame in range(1, len(values)):
-                change = self.sample_time(frame - 1) + 100e-9
-                points.append(f"{change:.5e} {values[frame - 1]:.6f}")
-                points.append(f"{change + 1e-9:.5e} {values[frame]:.6f}")
+            for change, index in changes:
+                points.append(f"{change:.5e} {values[index - 1]:.6f}")
+                points.append(f"{change + 1e-9:.5e} {values[index]:.6f}")
             sources.append(f"{name}_src {name}_s 0 pwl({' '.join(points)})")
         return "\n".join(sources)
 
@@ -239,14 +256,17 @@ class MacroRun:
     # Run and read back
     # --------------------------------------------------------------------------
 
+    def compile(self, workdir):
+        compile_controller(workdir, self.startup)
+
     def run(self, setting):
         workdir = Path(setting.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
-        compile_controller(workdir, self.startup)
         record = workdir / "raw_record.txt"
         if record.exists():
             record.unlink()
         header = setting.header
+        self.compile(workdir)
         before = child_cpu_seconds()
         control = self.control_start
         # A run from a supply ramp starts from nothing, and one with control_start from the
@@ -257,6 +277,10 @@ class MacroRun:
         run_ngspice(self.netlist(header, setting.cells, control), workdir, self.name)
         cpu = child_cpu_seconds() - before
         waves = read_vectors(workdir / f"{self.name}.dat", self.vectors())
+        return self.result(waves, workdir, cpu)
+
+    def result(self, waves, workdir, cpu):
+        record = Path(workdir) / "raw_record.txt"
         if not record.exists():
             raise SimulationError(f"{self.name}: the controller wrote no record")
         return MacroResult(self, waves, record.read_text(), cpu)

@@ -187,3 +187,42 @@ def device_stress(waves, devices, supply, ground):
                 excess, worst = over, name
             largest = max(largest, float(np.max(voltage)))
     return excess, largest, worst
+
+
+def threshold_check(residues, decisions, threshold, margin):
+    """Decisions of the sub-ADC against their residues, clear of the thresholds by margin.
+
+    Every residue more than margin beyond +threshold must give +1, beyond -threshold -1, and
+    every one more than margin inside both must give 0; within margin of a threshold either
+    side's decision stands. Returns the count of decisions that break this, the largest
+    distance beyond a threshold of a residue left at 0, and the smallest magnitude of a
+    residue inside the thresholds that was decided (None where no residue is of that kind).
+    """
+    residues = np.asarray(residues, dtype=float)
+    decisions = np.asarray(decisions)
+    if residues.ndim != 1 or residues.shape != decisions.shape or residues.size == 0:
+        raise MeasurementError("threshold check needs one decision for each residue")
+    if not np.all(np.isfinite(residues)):
+        raise MeasurementError("a residue is not a number")
+    if not np.all(np.isin(decisions, (-1, 0, 1))):
+        raise MeasurementError("a decision is not -1, 0 or +1")
+    if not 0 < margin < threshold:
+        raise MeasurementError("the margin must lie between 0 and the threshold")
+
+    broken = 0
+    for residue, decision in zip(residues, decisions):
+        if residue > threshold + margin:
+            allowed = {1}
+        elif residue < -threshold - margin:
+            allowed = {-1}
+        elif abs(residue) < threshold - margin:
+            allowed = {0}
+        else:
+            allowed = {0, 1} if residue > 0 else {0, -1}
+        broken += decision not in allowed
+
+    magnitudes = np.abs(residues)
+    left = magnitudes[(decisions == 0) & (magnitudes > threshold)] - threshold
+    decided = magnitudes[(decisions != 0) & (magnitudes < threshold)]
+    return (int(broken), float(left.max()) if left.size else None,
+            float(decided.min()) if decided.size else None)

@@ -21,10 +21,10 @@ flow = load_bench("controller_flow")
 bench = load_bench("controller_bench")
 
 SLACK = """\
-slow   setup 34.7103
-slow   hold  0.5145
-fast   setup 36.3147
-fast   hold  -0.1318
+slow   setup 34.7103   weight_a[3] stage_weight[7][19]$_DFFE_PN0P_/D
+slow   hold  0.5145    dec_hi odd_bits[1]$_DFFE_PN0P_/D
+fast   setup 36.3147   weight_a[3] stage_weight[7][19]$_DFFE_PN0P_/D
+fast   hold  -0.1318   rst_n waiting[2]$_DFF_PN1_/D
 """
 
 FINISH = """\
@@ -59,6 +59,17 @@ def test_corner_slack_known_answer():
     assert slacks[("fast", "setup")] == pytest.approx(36.3147)
     assert flow.worst_slack(slacks, "setup") == pytest.approx(34.7103)
     assert flow.worst_slack(slacks, "hold") == pytest.approx(-0.1318)
+
+
+def test_corner_paths_keep_each_corners_start_and_end():
+    rows = flow.read_corner_paths(SLACK)
+    assert rows[("fast", "hold")] == (pytest.approx(-0.1318), "rst_n", "waiting[2]$_DFF_PN1_/D")
+    assert rows[("slow", "hold")][1:] == ("dec_hi", "odd_bits[1]$_DFFE_PN0P_/D")
+
+
+def test_corner_paths_refuse_a_line_without_its_path():
+    with pytest.raises(flow.ReportError, match="start end"):
+        flow.read_corner_paths(SLACK.replace("   rst_n waiting[2]$_DFF_PN1_/D", ""))
 
 
 def test_corner_slack_refuses_a_missing_corner():

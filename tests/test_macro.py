@@ -44,3 +44,19 @@ def test_cpu_figures():
             SimpleNamespace(cpu_seconds=60.0, run=SimpleNamespace(stop_time=lambda: 0.5e-6))]
     assert cpu_minutes(runs) == pytest.approx(3.0)
     assert cpu_minutes_per_us(runs) == pytest.approx(2.0)
+
+
+def test_lead_and_tail_inputs_frame_the_conversions():
+    run = MacroRun([0.4], 1.8, startup=4, lead_input=-0.2, tail_input=0.1)
+    plus = run.input_sources().splitlines()[0]
+    lead = run.edge_time(run.sample_edge(0) - 4) - 100e-9
+    tail = run.sample_time(0) + 100e-9
+    assert plus.startswith("vinp_src vinp_s 0 pwl(0 0.700000 ")
+    assert f"{lead:.5e} 0.700000 {lead + 1e-9:.5e} 1.000000" in plus
+    assert f"{tail:.5e} 1.000000 {tail + 1e-9:.5e} 0.850000" in plus
+    assert lead < run.edge_time(run.sample_edge(0) - 4) < tail
+
+
+def test_frames_follow_the_start_up_hold():
+    assert MacroRun([0.1], 1.8, startup=16).sample_edge(0) == FIRST_SAMPLE_EDGE + 32
+    assert MacroRun([0.1, 0.2], 1.8, startup=0).sample_edge(1) == FIRST_SAMPLE_EDGE + 16

@@ -7,7 +7,7 @@ import pytest
 
 from telcyc.measure import (
     MeasurementError, crossings, decision_delays, device_stress, mean_power,
-    offset_and_gain_error, phase_error, sampled_error, settled_after, single_crossing,
+    offset_and_gain_error, phase_error, sampled_error, settled_after, single_crossing, threshold_check,
 )
 
 NS = 1e-9
@@ -304,3 +304,51 @@ def test_device_stress_refuses_missing_or_nan_nodes():
         device_stress(waves, [("xsw", "in", "gate", "in")], "vdda", "vssa")
     with pytest.raises(MeasurementError):
         device_stress(waves, [], "vdda", "vssa")
+
+
+# ------------------------------------------------------------------------------
+# Decisions against their thresholds
+# ------------------------------------------------------------------------------
+
+def test_threshold_check_known_answer():
+    residues = [0.20, 0.16, 0.14, 0.10, -0.10, -0.14, -0.16, -0.20]
+    decisions = [1, 0, 1, 0, 0, -1, 0, -1]
+    broken, left, decided = threshold_check(residues, decisions, 0.15, 0.025)
+    assert broken == 0
+    assert left == pytest.approx(0.01)
+    assert decided == pytest.approx(0.14)
+
+
+def test_threshold_check_counts_each_kind_of_miss():
+    # left at 0 beyond, decided inside, and decided on the wrong side
+    residues = [0.18, -0.18, 0.12, -0.12, 0.16, -0.16]
+    decisions = [0, 0, 1, -1, -1, 1]
+    broken, left, decided = threshold_check(residues, decisions, 0.15, 0.025)
+    assert broken == 6
+    assert left == pytest.approx(0.03)
+    assert decided == pytest.approx(0.12)
+
+
+def test_threshold_check_sees_a_swapped_sign_and_a_doubled_threshold():
+    residues = [0.2, -0.2, 0.1]
+    assert threshold_check(residues, [-1, 1, 0], 0.15, 0.025)[0] == 2
+    assert threshold_check(residues, [1, -1, 0], 0.15, 0.025)[0] == 0
+    assert threshold_check(residues, [1, -1, 0], 0.30, 0.025)[0] == 2
+
+
+def test_threshold_check_has_no_figure_without_its_kind():
+    broken, left, decided = threshold_check([0.2, 0.0], [1, 0], 0.15, 0.025)
+    assert (broken, left, decided) == (0, None, None)
+
+
+def test_threshold_check_refuses_bad_inputs():
+    with pytest.raises(MeasurementError):
+        threshold_check([0.2, float("nan")], [1, 0], 0.15, 0.025)
+    with pytest.raises(MeasurementError):
+        threshold_check([0.2], [1, 0], 0.15, 0.025)
+    with pytest.raises(MeasurementError):
+        threshold_check([0.2], [2], 0.15, 0.025)
+    with pytest.raises(MeasurementError):
+        threshold_check([], [], 0.15, 0.025)
+    with pytest.raises(MeasurementError):
+        threshold_check([0.2], [1], 0.15, 0.2)
