@@ -1,5 +1,5 @@
 # ==============================================================================
-# slack_report.tcl: worst setup and hold slack at each corner
+# slack_report.tcl: worst setup and hold path at each corner
 # ==============================================================================
 
 set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
@@ -9,7 +9,9 @@ foreach corner $::env(CORNERS) {
         if {![llength $paths]} {
             error "no $check path at the $corner corner"
         }
-        puts $report [format "%-6s %-5s %s" $corner $check [sta::format_time [[lindex $paths 0] slack] 4]]
+        set path [lindex $paths 0]
+        puts $report [format "%-6s %-5s %-9s %s %s" $corner $check [sta::format_time [$path slack] 4] \
+                          [get_full_name [$path startpoint]] [get_full_name [$path endpoint]]]
     }
 }
 close $report
