@@ -2,26 +2,28 @@
 * cm_loop.sp: common-mode loop through the SC CMFB
 * ==============================================================================
 
-.include ../spice/ota_core.spice
-.include ../spice/boost_amp_n.spice
-.include ../spice/boost_amp_p.spice
-.include ../spice/cmfb.spice
-.include ../spice/bias.spice
-
-.param hold=0 vt=0
+.param hold=0 amp_a=1 vt=0
+.param up={vt > 0.1 ? 1 : 0} down={vt < -0.1 ? 1 : 0}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
 
-vsupply  vsup  0     {vdd}
-rsupply  vsup  vdda  1
-vground  vssa  0     0
-vcmo     vcmos 0     0.8
-rcmo     vcmos vcmo  50
-vrefn    vrns  0     0.5
-rrefn    vrns  vrefn 50
-ibias    vdda  ibias 10u
+vsupply  vsup   0      {vdd}
+rsupply  vsup   vdda   1
+vground  vssa   0      0
+vrefps   vrefps 0      1.1
+rrefp    vrefps vrefp  50
+vrefns   vrefns 0      0.5
+rrefn    vrefns vrefn  50
+ibias    vdda   ibias  10u
+
+xbias   ibias vbn vbp vbnc vbpc vnref vpref vdda vdda vssa bias
+xladder vrefp vrefn vthp vcm vthn vssa ref_ladder
+
+* ------------------------------------------------------------------------------
+* Switch phases
+* ------------------------------------------------------------------------------
 
 * the clock generator's line drivers, about 500 ohm
 .subckt phase_drive out level=0
@@ -29,69 +31,112 @@ vlevel  level_s 0    {level}
 rout    level_s out  500
 .ends phase_drive
 
+* Path A amplifies (or holds) while path B samples. Path B's amplify phase is
+* the mirror image and reads within 0.01 deg of it at tt, so it is not run.
+.param ampl_a={amp_a * (1 - hold)} ampl_b={(1 - amp_a) * (1 - hold)}
+.param smp_a={ampl_b} smp_b={ampl_a}
+.param conn_a={ampl_a + hold} conn_b={ampl_b}
+.param so_a={smp_a + hold} so_b={smp_b}
+.param fo_a={ampl_a + hold + smp_a} fo_b={ampl_b + smp_b}
+.param top_a={smp_a} top_b={smp_b}
+.param zero={1 - up - down}
+
+xtop_a   top_a   phase_drive level={top_a * vdd}
+xconn_a  conn_a  phase_drive level={conn_a * vdd}
+xso_a    so_a    phase_drive level={so_a * vdd}
+xsob_a   sob_a   phase_drive level={(1 - so_a) * vdd}
+xfo_a    fo_a    phase_drive level={fo_a * vdd}
+xfob_a   fob_a   phase_drive level={(1 - fo_a) * vdd}
+xrhi_a   rhi_a   phase_drive level={ampl_a * up * vdd}
+xrhib_a  rhib_a  phase_drive level={(1 - ampl_a * up) * vdd}
+xrlo_a   rlo_a   phase_drive level={ampl_a * down * vdd}
+xrlob_a  rlob_a  phase_drive level={(1 - ampl_a * down) * vdd}
+xrz_a    rz_a    phase_drive level={ampl_a * zero * vdd}
+xrzb_a   rzb_a   phase_drive level={(1 - ampl_a * zero) * vdd}
+
+xtop_b   top_b   phase_drive level={top_b * vdd}
+xconn_b  conn_b  phase_drive level={conn_b * vdd}
+xso_b    so_b    phase_drive level={so_b * vdd}
+xsob_b   sob_b   phase_drive level={(1 - so_b) * vdd}
+xfo_b    fo_b    phase_drive level={fo_b * vdd}
+xfob_b   fob_b   phase_drive level={(1 - fo_b) * vdd}
+xrhi_b   rhi_b   phase_drive level={ampl_b * up * vdd}
+xrhib_b  rhib_b  phase_drive level={(1 - ampl_b * up) * vdd}
+xrlo_b   rlo_b   phase_drive level={ampl_b * down * vdd}
+xrlob_b  rlob_b  phase_drive level={(1 - ampl_b * down) * vdd}
+xrz_b    rz_b    phase_drive level={ampl_b * zero * vdd}
+xrzb_b   rzb_b   phase_drive level={(1 - ampl_b * zero) * vdd}
+
+xtrk     trk     phase_drive level=0
+xtrkb    trkb    phase_drive level={vdd}
+xrst     rst     phase_drive level=0
+xrstb    rstb    phase_drive level={vdd}
+xstrobe  strobe  phase_drive level=0
+
 * CMFB frozen in p1: set a senses, set b is at its refresh levels
-xp1      p1    phase_drive level={vdd}
-xp1b     p1b   phase_drive level=0
-xp2      p2    phase_drive level=0
-xp2b     p2b   phase_drive level={vdd}
-xrst     rst   phase_drive level=0
-xrstb    rstb  phase_drive level={vdd}
+xp1      p1      phase_drive level={vdd}
+xp1b     p1b     phase_drive level=0
+xp2      p2      phase_drive level=0
+xp2b     p2b     phase_drive level={vdd}
 
 * ------------------------------------------------------------------------------
 * OTA from its leaves, loop broken at ctl
 * ------------------------------------------------------------------------------
 
-xbias  ibias vbn vbp vbnc vbpc vnref vpref spare vdda vssa bias
-vspare spare vdda 0
-xcore  inp inn outp outn rst rstb rst ctly
+* sump carries the p-side top plates, so it is the input that lowers outp
+xcore  sumn sump outp outn rst rstb rst ctly
 +      nfold_p nfold_n ngate_p ngate_n pfold_p pfold_n pgate_p pgate_n
 +      vrefn vbp vbn vdda vssa ota_core
 xbnp   nfold_p vnref ngate_p vbp vbn vbnc vdda vssa boost_amp_n
 xbnn   nfold_n vnref ngate_n vbp vbn vbnc vdda vssa boost_amp_n
 xbpp   pfold_p vpref pgate_p vbp vbn vbpc vdda vssa boost_amp_p
 xbpn   pfold_n vpref pgate_n vbp vbn vbpc vdda vssa boost_amp_p
-xcmfb  outp outn ctlx p1 p1b p2 p2b vcmo vbp vdda vssa cmfb
+xcmfb  outp outn ctlx p1 p1b p2 p2b vcm vbp vdda vssa cmfb
 
 * y is the gate side, x the CMFB side
 vbreak ctly ctlx dc 0 ac 1
 ibreak 0    ctly dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Amplify and hold loads
+* Stage around the OTA
 * ------------------------------------------------------------------------------
 
-* Cf 0.5 pF; Cs 0.5 pF to the references in amplify, to the output in hold
-xcfp   inn outp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcfn   inp outn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsp   inn csbp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsn   inp csbn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-csump  inn 0 50f
-csumn  inp 0 50f
-rcsgp  csbp vcmo {hold ? 1e12 : 10}
-rcsop  csbp outp {hold ? 10 : 1e12}
-rcsgn  csbn vcmo {hold ? 1e12 : 10}
-rcson  csbn outn {hold ? 10 : 1e12}
+vinp     vinp    0 0.8
+vinn     vinn    0 0.8
+xboot_ap vinp spa trk trkb vdda vssa bootstrap_switch
+xboot_an vinn sna trk trkb vdda vssa bootstrap_switch
+xboot_bp vinp spb trk trkb vdda vssa bootstrap_switch
+xboot_bn vinn snb trk trkb vdda vssa bootstrap_switch
 
-* 0.35 pF a side always, 1.15 pF more in amplify
-xclp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xcln   outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-rl2p   outp l2p {hold ? 1e12 : 10}
-rl2n   outn l2n {hold ? 1e12 : 10}
-xcl2p  l2p 0 sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xcl2n  l2n 0 sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xarray tpa tna spa sna fpa fna tpb tnb spb snb fpb fnb vssa cap_array
+xpath_a tpa tna spa sna fpa fna sump sumn outp outn vrefp vrefn vcm
++       top_a conn_a so_a sob_a fo_a fob_a trk trkb rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
++       vdda vssa path_switches
+xpath_b tpb tnb spb snb fpb fnb sump sumn outp outn vrefp vrefn vcm
++       top_b conn_b so_b sob_b fo_b fob_b trk trkb rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
++       vdda vssa path_switches
+
+xcmp_hi outp outn vthp vthn strobe qhi vdda vssa comparator
+xcmp_lo outn outp vthp vthn strobe qlo vdda vssa comparator
+
+* wire estimates as in the stage
+cw_outp outp vssa 20f
+cw_outn outn vssa 20f
+cw_sump sump vssa 8f
+cw_sumn sumn vssa 8f
 
 * ------------------------------------------------------------------------------
 * DC servos (open above 1 Hz)
 * ------------------------------------------------------------------------------
 
-* the summing nodes sit at vrefn and hold the differential output at vt
-esp    sp 0 vol='0.5 - 0.5*(v(outp) - v(outn) - vt)'
-esn    sn 0 vol='0.5 + 0.5*(v(outp) - v(outn) - vt)'
-lsp    sp inp 1e9
-lsn    sn inn 1e9
-* ctl at the SC steady state
-ectl   ctlsrv 0 vol='(v(outp) + v(outn))/2 - v(vcmo) + v(vbp)'
-lctl   ctlsrv ctly 1e9
+* The summing nodes sit at vrefn and hold the differential output at vt, and
+* ctl sits at the SC steady state.
+esrv_p   srvp   0 vol='v(vrefn) - 0.5*(v(outp) - v(outn) - vt)'
+esrv_n   srvn   0 vol='v(vrefn) + 0.5*(v(outp) - v(outn) - vt)'
+lsrv_p   srvp   sumn 1e9
+lsrv_n   srvn   sump 1e9
+ectl     ctlsrv 0 vol='(v(outp) + v(outn))/2 - v(vcm) + v(vbp)'
+lctl     ctlsrv ctly 1e9
 
 .control
 set pmmin_s = 1000
