@@ -8,7 +8,8 @@ inputs of a sample were off by the same amount, from -8 to +17 LSB, and the
 fitted level V(0) of each path was the same in both paths, between -10 and
 +20 mV of residue. The offset is therefore common to the two paths and comes
 from the shared OTA, whose input-referred offset appears about twice in every
-residue. It was not traced to single devices.
+residue. It was not traced to single devices here. The note OTA offset under
+mismatch traced by device group gives the later trace.
 
 The specification reports offset untrimmed and sets no limit on it, so the row
 convert_mismatch now judges each sample's codes around that sample's own
