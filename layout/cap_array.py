@@ -52,8 +52,10 @@ CLEAR    = 2.50                       # ring capm edge to first riser or channel
 
 # Offsets in STEP of the left riser, channel track and right riser of each
 # summing node. Every node gets the same length and crosses each other node
-# three times.
-ROUTE = {"tpa": (1, 4, 0), "tpb": (3, 1, 1), "tna": (0, 3, 2), "tnb": (2, 0, 3)}
+# three times. Of the 48 orders that keep the lengths equal, this one leaves
+# the two sides of a path the closest in Magic's extraction, both to ground
+# and to the other path's nodes.
+ROUTE = {"tpa": (2, 3, 0), "tpb": (3, 0, 2), "tna": (0, 4, 1), "tnb": (1, 1, 3)}
 
 
 def grid(value):
@@ -103,6 +105,10 @@ def top_net(code):
 def unit(cell, row, col):
     x, y = left(col), bottom(row)
     box(cell, CAPM, x, y, x + UNIT, y + UNIT)
+
+    # Magic extracts this pad's overlap with the bottom plate as 10.4 fF of
+    # wiring beside the device, because its rules never let capm shield met4
+    # from met3. In silicon the top plate takes nearly all of that field.
     box(cell, MET4, x + INSET, y + INSET, x + UNIT - INSET, y + UNIT - INSET)
     pitch = 2.0
     start = (UNIT - (VIAS - 1) * pitch) / 2
@@ -217,24 +223,26 @@ def riser(cell, x, y0, y1):
     cut(cell, VIA4, x, y1, 0.8)
 
 
-def summing_nodes(cell):
+def summing_node(cell, net):
     units = codes()
-    rows_left = {top_net(units[row, 1]): row for row in range(1, 5)}
-    rows_right = {top_net(units[row, 4]): row for row in range(1, 5)}
-    base_left = left(0) - CLEAR
-    base_right = left(5) + UNIT + CLEAR
-    base_top = bottom(0) + UNIT + CLEAR
+    row_left = next(row for row in range(1, 5) if top_net(units[row, 1]) == net)
+    row_right = next(row for row in range(1, 5) if top_net(units[row, 4]) == net)
+    out_left, up, out_right = ROUTE[net]
+    x_left = left(0) - CLEAR - out_left * STEP
+    x_right = left(5) + UNIT + CLEAR + out_right * STEP
+    y = bottom(0) + UNIT + CLEAR + up * STEP
+    extension(cell, row_left, -1, x_left)
+    extension(cell, row_right, 1, x_right)
+    riser(cell, x_left, gap_above(row_left), y)
+    riser(cell, x_right, gap_above(row_right), y)
+    box(cell, MET4, x_left - STRAP / 2, y - STRAP / 2, x_right + STRAP / 2, y + STRAP / 2)
+    label(cell, MET4, net, (x_left + x_right) / 2, y)
+
+
+def summing_nodes(cell):
     straps(cell)
-    for net, (out_left, up, out_right) in ROUTE.items():
-        x_left = base_left - out_left * STEP
-        x_right = base_right + out_right * STEP
-        y = base_top + up * STEP
-        extension(cell, rows_left[net], -1, x_left)
-        extension(cell, rows_right[net], 1, x_right)
-        riser(cell, x_left, gap_above(rows_left[net]), y)
-        riser(cell, x_right, gap_above(rows_right[net]), y)
-        box(cell, MET4, x_left - STRAP / 2, y - STRAP / 2, x_right + STRAP / 2, y + STRAP / 2)
-        label(cell, MET4, net, (x_left + x_right) / 2, y)
+    for net in ROUTE:
+        summing_node(cell, net)
 
 
 # ------------------------------------------------------------------------------
