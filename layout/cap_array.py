@@ -106,9 +106,9 @@ def unit(cell, row, col):
     x, y = left(col), bottom(row)
     box(cell, CAPM, x, y, x + UNIT, y + UNIT)
 
-    # Magic extracts this pad's overlap with the bottom plate as 10.4 fF of
-    # wiring beside the device, because its rules never let capm shield met4
-    # from met3. In silicon the top plate takes nearly all of that field.
+    # Magic extracts this pad's overlap with the bottom plate as about 10.7 fF
+    # of wiring beside the device, because its rules never let capm shield
+    # met4 from met3. In silicon the top plate takes nearly all of that field.
     box(cell, MET4, x + INSET, y + INSET, x + UNIT - INSET, y + UNIT - INSET)
     pitch = 2.0
     start = (UNIT - (VIAS - 1) * pitch) / 2
