@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import ROOT, SimulationError, bench_parser, bench_setting, figure, run_bench, subckt_devices  # noqa: E402
 from telcyc.macro import (  # noqa: E402
-    CLOCK_DELAY, CMFB_CONTROL, FINE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all,
+    CLOCK_DELAY, CMFB_CONTROL, RESIDUE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all,
 )
 from telcyc.measure import device_stress, settled_after  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
@@ -114,7 +114,7 @@ def main(argv):
     saves = sorted(set(nodes + plates + [CMFB_CONTROL]))
     ramp, recovery = run_all([
         (MacroRun([FULL_SCALE], vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves,
-                  options=FINE_OPTIONS, lead_input=-FULL_SCALE, tail_input=-FULL_SCALE), setting),
+                  options=RESIDUE_OPTIONS, lead_input=-FULL_SCALE, tail_input=-FULL_SCALE), setting),
         (MacroRun([FULL_SCALE], vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
     ])
 
