@@ -41,20 +41,36 @@ UNIT     = 11.03                      # capm side, 0.25 pF
 GAP      = 2.00                       # capm.11 (1.34) past the 0.5 via2 tab
 PITCH    = UNIT + GAP
 PLATE    = 0.15                       # met3 around capm
-INSET    = 0.25                       # met4 pad inside capm
 OUTER    = 0.65                       # ring met3 past the dummies, holds via3
-VIAS     = 5                          # via3 per side of a unit
 SLOTS    = [2.50, 4.51, 6.52, 8.53]   # bottom-plate track offsets in a column
-STRAP    = 1.60                       # met4 strap, extension, met5 riser
+STRAP    = 1.60                       # met4 extension and channel, met5 riser
 TRACK    = 0.40                       # met2 tracks and met1 bus
-STEP     = 3.30                       # riser and channel pitch
-CLEAR    = 2.50                       # ring capm edge to first riser or channel
+STEP     = 3.60                       # riser and channel pitch
+CLEAR    = 3.00                       # ring capm edge to first riser or channel
+
+CUT      = 0.20                       # via3
+CUT_GAP  = 0.20
+VIAS     = 6                          # via3 on each top plate, 0.57 ohm at 3.41
+CUT_EDGE = 0.15                       # capm past via3 (0.14)
+ENCLOSE  = 0.07                       # met4 past via3 (0.065)
+DEPTH    = CUT_EDGE + CUT + ENCLOSE   # landing inside the capm edge
+LANDING  = VIAS * CUT + (VIAS - 1) * CUT_GAP + 2 * ENCLOSE
+DROP     = 0.60                       # capm top edge to the landing
+LINE     = 0.30                       # summing-node line in a channel
+SHIELD   = 0.35                       # grounded met4 either side, holds via3
+SPACE    = 0.30
+
+# Magic still finds 0.05 fF through the shield from the line to the outer unit
+# of a pair. The line runs on past the gap over the inner unit, unshielded
+# below, for as much again, so that Cs and Cf see the same wiring.
+EAR      = 2.50
 
 # Offsets in STEP of the left riser, channel track and right riser of each
 # summing node. Every node gets the same length and crosses each other node
 # three times. Of the 48 orders that keep the lengths equal, this one leaves
 # the two sides of a path the closest in Magic's extraction, both to ground
-# and to the other path's nodes.
+# and to the other path's nodes. STEP and CLEAR were widened from 3.3 and 2.5
+# because the closer route left path B's nodes 3.1 fF apart to ground.
 ROUTE = {"tpa": (2, 3, 0), "tpb": (3, 0, 2), "tna": (0, 4, 1), "tnb": (1, 1, 3)}
 
 
@@ -102,24 +118,20 @@ def top_net(code):
 # Units
 # ------------------------------------------------------------------------------
 
-def unit(cell, row, col):
-    x, y = left(col), bottom(row)
-    box(cell, CAPM, x, y, x + UNIT, y + UNIT)
-
-    # Magic extracts this pad's overlap with the bottom plate as about 10.7 fF
-    # of wiring beside the device, because its rules never let capm shield
-    # met4 from met3. In silicon the top plate takes nearly all of that field.
-    box(cell, MET4, x + INSET, y + INSET, x + UNIT - INSET, y + UNIT - INSET)
-    pitch = 2.0
-    start = (UNIT - (VIAS - 1) * pitch) / 2
+# The top plate is contacted at one edge only. Magic counts any met4 over the
+# capm as wiring to the bottom plate (its capm never shields met4 from met3),
+# so no other met4 or met5 is drawn over a unit.
+def contact(cell, x, y, direction):
+    # via3 column inside a vertical capm edge, direction into the capm
+    column = x + direction * (CUT_EDGE + CUT / 2)
+    first = y - LANDING / 2 + ENCLOSE + CUT / 2
     for i in range(VIAS):
-        for j in range(VIAS):
-            cut(cell, VIA3, x + start + i * pitch, y + start + j * pitch, 0.2)
+        cut(cell, VIA3, column, first + i * (CUT + CUT_GAP), CUT)
 
 
 def active(cell, row, col, code):
     x, y = left(col), bottom(row)
-    unit(cell, row, col)
+    box(cell, CAPM, x, y, x + UNIT, y + UNIT)
     box(cell, MET3, x - PLATE, y - PLATE, x + UNIT + PLATE, y + UNIT + PLATE)
 
     # via2 tab below the plate, clear of capm
@@ -135,22 +147,26 @@ def active(cell, row, col, code):
 
 def dummy(cell, row, col):
     x, y = left(col), bottom(row)
-    unit(cell, row, col)
+    box(cell, CAPM, x, y, x + UNIT, y + UNIT)
 
-    # Tie the top plate to the ring through via3 on the ring's outer margin.
+    # Tie the top plate to the ring on the ring's outer margin.
     centre = UNIT / 2
+    outside = OUTER - 0.05
+    ring_cut = CUT_EDGE + CUT + 0.05
     if row in (0, 5):
         sign = 1 if row == 0 else -1
         edge = y + UNIT if row == 0 else y
-        box(cell, MET4, x + centre - 0.6, edge - sign * 0.5, x + centre + 0.6, edge + sign * 0.6)
-        for dx in (-0.3, 0.3):
-            cut(cell, VIA3, x + centre + dx, edge + sign * 0.4, 0.2)
+        box(cell, MET4, x + centre - LANDING / 2, edge - sign * DEPTH, x + centre + LANDING / 2, edge + sign * outside)
+        for i in range(VIAS):
+            along = x + centre - LANDING / 2 + ENCLOSE + CUT / 2 + i * (CUT + CUT_GAP)
+            cut(cell, VIA3, along, edge - sign * (CUT_EDGE + CUT / 2), CUT)
+            cut(cell, VIA3, along, edge + sign * ring_cut, CUT)
     else:
         sign = -1 if col == 0 else 1
         edge = x if col == 0 else x + UNIT
-        box(cell, MET4, edge - sign * 0.5, y + centre - 0.6, edge + sign * 0.6, y + centre + 0.6)
-        for dy in (-0.3, 0.3):
-            cut(cell, VIA3, edge + sign * 0.4, y + centre + dy, 0.2)
+        box(cell, MET4, edge - sign * DEPTH, y + centre - LANDING / 2, edge + sign * outside, y + centre + LANDING / 2)
+        contact(cell, edge, y + centre, -sign)
+        contact(cell, edge + sign * (ring_cut + CUT_EDGE + CUT / 2), y + centre, -sign)
 
 
 def ring(cell):
@@ -185,36 +201,60 @@ def bus(cell):
 
 
 # ------------------------------------------------------------------------------
-# Summing nodes: straps, extensions, risers and the channel above the array
+# Summing nodes: pair junctions, channel lines, risers and the top channel
 # ------------------------------------------------------------------------------
 
-def straps(cell):
-    for row in range(1, 5):
-        y = bottom(row) + UNIT / 2
-        top = bottom(row) + UNIT - INSET
-        ear = gap_above(row) + STRAP / 2
-        for col in (1, 3):
-            box(cell, MET4, left(col) + UNIT - 1.0, y - STRAP / 2, left(col + 1) + 1.0, y + STRAP / 2)
-
-            # An ear on both ends of the pair, so that Cs and Cf see the same
-            # met4 near their plate edges. The outer ear joins the extension.
-            # The inner one reaches 0.3 um into the centre gap, which matches
-            # the extension's fringe to the outer unit in Magic's extraction.
-            first, last = left(col) + INSET, left(col + 1) + UNIT - INSET
-            if col == 1:
-                box(cell, MET4, first, top - 0.5, first + 1.2, ear)
-                box(cell, MET4, last - 1.2, top - 0.5, last + 0.3, ear)
-            else:
-                box(cell, MET4, first - 0.3, top - 0.5, first + 1.2, ear)
-                box(cell, MET4, last - 1.2, top - 0.5, last, ear)
+# A pair of the right half (columns 4 and 3) is drawn as one of the left half
+# (columns 1 and 2), mirrored about the array's centre.
+MIRROR = left(1) + left(4) + UNIT
 
 
-def extension(cell, row, side, reach):
-    y = gap_above(row)
-    if side < 0:
-        box(cell, MET4, reach - STRAP / 2, y - STRAP / 2, left(1) + INSET + 1.2, y + STRAP / 2)
-    else:
-        box(cell, MET4, left(4) + UNIT - INSET - 1.2, y - STRAP / 2, reach + STRAP / 2, y + STRAP / 2)
+def half_box(cell, side, layer, x0, y0, x1, y1):
+    if side > 0:
+        x0, x1 = MIRROR - x1, MIRROR - x0
+    box(cell, layer, x0, y0, x1, y1)
+
+
+def half_contact(cell, side, x, y, direction):
+    if side > 0:
+        x, direction = MIRROR - x, -direction
+    contact(cell, x, y, direction)
+
+
+def half_cut(cell, side, x, y):
+    cut(cell, VIA3, MIRROR - x if side > 0 else x, y, CUT)
+
+
+def pair(cell, row, side):
+    outer_edge, inner_edge = left(1) + UNIT, left(2)
+    centre = inner_edge - GAP / 2
+    landing = bottom(row) + UNIT - DROP - LANDING / 2
+    line = gap_above(row)
+
+    # junction across the gap, one via3 column in each unit
+    half_box(cell, side, MET4, outer_edge - DEPTH, landing - LANDING / 2, inner_edge + DEPTH, landing + LANDING / 2)
+    half_contact(cell, side, outer_edge, landing, -1)
+    half_contact(cell, side, inner_edge, landing, 1)
+
+    # up the gap and out along the channel above the row
+    half_box(cell, side, MET4, centre - LINE / 2, landing, centre + LINE / 2, line + LINE / 2)
+    half_box(cell, side, MET4, left(0) - 2 * LINE, line - LINE / 2, centre + LINE / 2 + EAR, line + LINE / 2)
+
+
+def shields(cell, row, side):
+    # Grounded met4 on both sides of the channel line keeps its fringe off the
+    # bottom plates of the row's own units and of the row above. The via3 land
+    # on the ring between the dummies.
+    centre = left(2) - GAP / 2
+    line = gap_above(row)
+    near = LINE / 2 + SPACE
+    start = left(0) + SPACE
+    half_box(cell, side, MET4, start, line - near - SHIELD, centre - near, line - near)
+    half_box(cell, side, MET4, start, line + near, centre + LINE / 2 + EAR + 1.0, line + near + SHIELD)
+    for i in range(10):
+        x = left(0) + 1.0 + i * 1.0
+        half_cut(cell, side, x, line - near - SHIELD / 2)
+        half_cut(cell, side, x, line + near + SHIELD / 2)
 
 
 def riser(cell, x, y0, y1):
@@ -227,22 +267,28 @@ def summing_node(cell, net):
     units = codes()
     row_left = next(row for row in range(1, 5) if top_net(units[row, 1]) == net)
     row_right = next(row for row in range(1, 5) if top_net(units[row, 4]) == net)
+    pair(cell, row_left, -1)
+    pair(cell, row_right, 1)
+
     out_left, up, out_right = ROUTE[net]
     x_left = left(0) - CLEAR - out_left * STEP
     x_right = left(5) + UNIT + CLEAR + out_right * STEP
     y = bottom(0) + UNIT + CLEAR + up * STEP
-    extension(cell, row_left, -1, x_left)
-    extension(cell, row_right, 1, x_right)
-    riser(cell, x_left, gap_above(row_left), y)
-    riser(cell, x_right, gap_above(row_right), y)
+    y_left, y_right = gap_above(row_left), gap_above(row_right)
+    box(cell, MET4, x_left - STRAP / 2, y_left - STRAP / 2, left(0), y_left + STRAP / 2)
+    box(cell, MET4, left(5) + UNIT, y_right - STRAP / 2, x_right + STRAP / 2, y_right + STRAP / 2)
+    riser(cell, x_left, y_left, y)
+    riser(cell, x_right, y_right, y)
     box(cell, MET4, x_left - STRAP / 2, y - STRAP / 2, x_right + STRAP / 2, y + STRAP / 2)
     label(cell, MET4, net, (x_left + x_right) / 2, y)
 
 
 def summing_nodes(cell):
-    straps(cell)
     for net in ROUTE:
         summing_node(cell, net)
+    for row in range(1, 5):
+        shields(cell, row, -1)
+        shields(cell, row, 1)
 
 
 # ------------------------------------------------------------------------------
