@@ -207,8 +207,8 @@ bottom plate in the same way as the pads.
 4. Runs
 -------
 
-The runs on the array are given in the table below. Every figure comes from
-the extracted layout.
+The runs on the array are given in the table below. Every run simulates the
+array as extracted from its layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +225,15 @@ the extracted layout.
      - 66.44° phase margin
      - 66.50° phase margin
      - 0.37 and 0.42 minutes
+   * - ``signoff sim signoff/telcyc.toml settling --corner ss_cold``
+     - 0.0275 mV residue error
+     - 0.0257 mV residue error
+     - 8.0 and 7.6 minutes
 
 The ratio mismatch grows by 4%, because the random part of each MIM device is
 no longer diluted by 21 fF of fixed wiring. The ratio bench holds the top
 plates at 0.5 V through 50 ohm, so capacitance from a summing node to ground
 or to another summing node carries no current into it, and the route cannot
-show in that row. The whole-macro benches (settling, path gain, start-up,
-conversion) were not run on the redrawn array.
+show in that row. Of the whole-macro benches only settling was run, at
+ss_cold. Path gain, start-up and conversion were not run on the redrawn
+array.
