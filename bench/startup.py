@@ -15,6 +15,7 @@ from telcyc.macro import (  # noqa: E402
     CLOCK_DELAY, CMFB_CONTROL, RESIDUE_OPTIONS, MacroRun, cpu_minutes, cpu_minutes_per_us, run_all,
 )
 from telcyc.measure import device_stress, settled_after  # noqa: E402
+from telcyc.stage import StageRun  # noqa: E402
 from telcyc.reconstruct import ideal_code, reconstruct  # noqa: E402
 
 RAMP = 1e-6
@@ -36,7 +37,8 @@ FULL_SCALE = 0.598
 # The ramp leaves the CMFB control above its settled value and the outputs at ground, which is
 # the state that a control node at the supply gives (checked below). The second run holds the
 # control node at ground through the operating point, which puts the outputs at the supply,
-# and lets go as the clock starts.
+# and lets go as the clock starts. It judges the OTA's common-mode loop alone, so it runs the
+# stage with the clock generator's logic, at a sixth of the macro's cost.
 RAMP_COMMON_MODE_MAX = 0.1
 GROUND_COMMON_MODE_MARGIN = 0.3
 SWITCHES = ["xboot_ap", "xboot_an", "xboot_bp", "xboot_bn"]
@@ -115,7 +117,7 @@ def main(argv):
     ramp, recovery = run_all([
         (MacroRun([FULL_SCALE], vdd, supply_ramp=RAMP, name="startup_ramp", extra_saves=saves,
                   options=RESIDUE_OPTIONS, lead_input=-FULL_SCALE, tail_input=-FULL_SCALE), setting),
-        (MacroRun([FULL_SCALE], vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
+        (StageRun([FULL_SCALE], vdd, control_start=0.0, name="startup_ground", extra_saves=saves), setting),
     ])
 
     # the ramp must have left the outputs at ground

@@ -136,30 +136,62 @@ not by the circuit.
 4. Settings
 ===========
 
-The settings chosen are given in the table below, with the CPU minutes per simulated
-microsecond that their runs cost in the CI run of commit a6d415c, with every core loaded.
-The supply ramp run of startup judges edge kicks of a few mV on the bootstrapped switches,
-which at reltol 5e-4 came out 25 to 50 mV wrong, so it runs at reltol 1e-4 as well.
+The settings chosen are given in the table below. The CPU minutes per simulated microsecond
+are those of the CI run of commit a6d415c, with every core loaded, except for the stage runs
+(section 6), whose figure comes from the runs of that section. The supply ramp run of startup
+judges edge kicks of a few mV on the bootstrapped switches, which at reltol 5e-4 came out 25
+to 50 mV wrong. Run at tt with one frame after the start-up hold (schematic, commit e5483a6
+with the ramp's options changed by hand), its largest excess over the supply was 6.19 mV at
+reltol 1e-4 and 6.12 mV with chgtol 3e-14 added, at 14.9 and 12.1 CPU minutes for the bench,
+so it runs at the residue benches' setting.
 
 .. list-table::
    :header-rows: 1
 
    * - Benches
      - Options
-     - CPU min/us in CI
-   * - settling, and the supply ramp run of startup
+     - CPU min/us
+   * - settling
      - reltol 1e-4
      - 3.7 to 3.9
-   * - path_gain
+   * - the supply ramp run of startup, and the residue runs of trim
      - reltol 1e-4, chgtol 3e-14
      - 2.9 to 3.0
-   * - convert, and the CMFB recovery run of startup
+   * - path_gain and the CMFB recovery run of startup, as stage runs
+     - reltol 1e-4, chgtol 3e-14
+     - 0.4
+   * - convert
      - reltol 5e-4, chgtol 3e-14
      - 1.5 to 1.6
 
 Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
 it to 1 for the whole circuit. The runs of sections 2 and 3 took about 92 CPU minutes, and
 the earlier exploratory runs named in section 1 about 110 more.
+
+Looser settings for convert were tried on the extracted array at ss_cold (commit e5483a6,
+the eight inputs of the bench with 0x8000 words, two runs of four frames). The results are
+given in the table below. Every setting gives the same codes, but only the bench's own keeps
+the residues that the threshold check reads: chgtol 1e-13 moves r9 to r11 of the first
+frame by up to 11 mV and trtol 20 turns three decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Threshold misses, largest left at 0 beyond a threshold
+     - CPU min/us
+   * - reltol 5e-4, chgtol 3e-14 (the bench)
+     - 4, 34.5 mV
+     - 1.48
+   * - reltol 1e-3, chgtol 3e-14
+     - 3, 28.6 mV
+     - 1.08
+   * - reltol 5e-4, chgtol 1e-13
+     - 6, 100.1 mV
+     - 0.91
+   * - reltol 5e-4, chgtol 3e-14, trtol 20
+     - 15, with wrong codes
+     - 0.83
 
 5. Model records
 ================
@@ -199,3 +231,78 @@ converged at the bench's ramp: with 17 conversions a code, the count of each cod
 steps of 0.06 LSB and the noise spreads it, so the bench's DNL lies above the converter's own
 by about 0.2 LSB at ff_hot. The INL settles near 0.27 LSB from 38,000 conversions. Both
 errors make the figures larger, so the rows dnl and inl judge pessimistic figures.
+
+6. Stage runs
+=============
+
+The path gain bench and the CMFB recovery run of startup simulate the stage alone: bias,
+ladder, stage (OTA, both paths, bootstrapped switches, capacitor array and comparators) as
+transistors, with the clock generator's enable latches, decision latches and line gates as
+XSPICE logic (telcyc/stage.py). The logic takes the clock generator's phases as sources with
+the line edges that the clock_gen bench gives at tt, and the controller's enables from the
+schedule of rtl/telcyc_ctrl.sv, which a test checks against the RTL in Icarus. Every line
+reaches the stage through 150 ohm with 0.2 ns edges and its 15 fF wire estimate. The
+comparators' decisions close the loop, and the decision pins are read just before the edges
+that the controller captures them on. The controller itself is not co-simulated, because
+d_cosim let Icarus run ahead of rejected time steps in these runs and delivered its outputs
+about 60 ns early.
+
+The stage runs were compared with the macro at tt on the schematic array (commit e5483a6,
+the path gain bench's first two inputs, no start-up hold). The results are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Options
+     - Gain A
+     - Gain B
+     - Fit (uV rms)
+     - CPU min
+   * - stage
+     - reltol 2.5e-5
+     - 1.999878
+     - 1.999848
+     - 1.8, 2.2
+     - 1.5
+   * - stage
+     - reltol 1e-4
+     - 1.999881
+     - 1.999817
+     - 4.4, 3.6
+     - 1.2
+   * - stage
+     - reltol 1e-4, chgtol 3e-14
+     - 1.999904
+     - 1.999717
+     - 11.7, 4.5
+     - 0.9
+   * - macro
+     - reltol 1e-4, chgtol 3e-14
+     - 2.000075
+     - 2.000103
+     - 10.0, 21.7
+     - 6.4
+
+At the path gain bench's setting the stage's path mismatch lies within 0.008% of its
+reference, a third of its sigma over mismatch (0.025%). At the same setting the stage's gains lie
+0.009% (A) and 0.019% (B) below the macro's, with the same decisions, so the residue runs that
+the trim bench compares with the model's words stay on the macro. On eight inputs the stage's gains from any
+two of them lie within 0.0012% (A) and 0.0024% (B) of each other at reltol 1e-4 (4.5 CPU
+minutes).
+
+7. The first frame
+==================
+
+The benches that start from the servo operating point (convert, settling, path_gain, trim)
+convert without a start-up hold. Their operating point is the OTA's reset state with a
+settled common mode, and the frame starts with the paths tracking. The settling bench's
+input, 0.55 V at 49% duty, was converted in two consecutive frames of one run at reltol 1e-4
+(schematic, commit d234a33), and the residues of the two frames compared. The common mode at
+the end of h0 was 0.819 V in the first frame and 0.815 V in the second at tt (0.798 V and
+0.792 V at ss_cold). The residues r0 to r3 agree within 0.001 mV at tt and 0.006 mV at
+ss_cold, and the difference then doubles with each stage (0.013 mV at r4 at ss_cold), as
+an input-referred difference of under 1 uV would. The first frame's figures therefore do not
+depend on the start: the settling bench judges 0.5 mV, and its largest step lies at h4 or h5.
+The two runs took 8.4 and 8.8 CPU minutes.

@@ -9,9 +9,10 @@ foreach corner $::env(CORNERS) {
         if {![llength $paths]} {
             error "no $check path at the $corner corner"
         }
-        set path [lindex $paths 0]
-        puts $report [format "%-6s %-5s %-9s %s %s" $corner $check [sta::format_time [$path slack] 4] \
-                          [get_full_name [$path startpoint]] [get_full_name [$path endpoint]]]
+        set end [lindex $paths 0]
+        puts $report [format "%-6s %-5s %-9s %s %s" $corner $check [sta::format_time [$end slack] 4] \
+                          [get_full_name [get_property $end startpoint]] \
+                          [get_full_name [get_property $end endpoint]]]
     }
 }
 close $report

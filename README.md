@@ -59,8 +59,11 @@ The macro ports are listed in the table below.
 | run2, track2 | input | enables of the phi2 switches, launched on the rising edge, settled at least 1 ns before the falling edge that opens their phase |
 | dec_hi, dec_lo | output | frozen decision of the running phase, changing one gap after each clock edge |
 
-The controller (rtl/telcyc_ctrl.sv) runs frames continuously from reset. Its ports are listed
-in the table below.
+The controller (rtl/telcyc_ctrl.sv) holds both paths tracking, with the OTA in reset, for
+STARTUP_CLOCKS clocks after reset is released (parameter, 16 in the product, 2 us at 8 MHz),
+so that no path samples an OTA output before the common mode has settled. It then runs frames
+continuously, and the first rising edge after the hold begins h12 of the first frame. Its
+ports are listed in the table below.
 
 | Port | Direction | Description |
 |---|---|---|
