@@ -245,3 +245,137 @@ its severity, the fix and the bench, row or test that covers it.
      - Minor
      - The touched files were mended.
      - Reading.
+
+4. Findings on the model, the trim and the benches
+===================================================
+
+The single converter was reviewed again before its release, against the specification, the
+plan's sections on start-up and the second channel, and the benches and model as they stood
+at commit 275e0e5. The table below gives each case, its severity, the fix and the bench, row
+or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The controller ran frames from the moment reset was released, so while the CMFB
+       settled and the OTA outputs sat at a rail the paths sampled them, and their floating
+       bottom plates were kicked 199 mV over the supply at tt and 146 mV at ss_cold. The
+       pending list claimed three attempts, but the note on the switch listed this cause
+       among the remedies not yet taken.
+     - Serious
+     - The controller holds both paths tracking with the OTA in reset for STARTUP_CLOCKS
+       clocks after reset (16, 2 us), and the first rising edge after the hold begins h12.
+       The startup bench uses the product's count, judges every device from t = 0 with the
+       controller driving the enables, and converts one frame after the hold, in which each
+       switch tracks, samples and holds against both ends of the input range.
+     - Rows bootstrap_voltage, startup, cmfb_recovery and startup_first_code at four
+       corners. Row sequencer, which checks the enables through the hold and that the
+       first frame follows it, and test_enable_schedule_is_the_controllers.
+   * - B2
+     - trk = p1i·t1 + p2i·t2 fell in each of the three gaps inside h12 to h15, so every
+       bootstrapped switch opened and closed three extra times a conversion, and at ss_cold
+       the bottom plate of the boost capacitor was released for the gap (22.4 mV).
+     - Serious
+     - Tracking and both top-plate lines carry the bridge term t1·t2, so they stay up from
+       the h12 late rise to the end of h15. The bootstrap bench's notch is gone.
+     - Row bootstrap_excess at four corners. Row clock_phases, in which the clock_gen
+       bench counts any fall of trk, rst or rsti inside tracking (five with the old
+       clock generator, none with the bridge).
+   * - B3
+     - The comparators' thresholds moved outward in the macro while the latch regenerated,
+       because the OTA output common mode falls by 80 to 140 mV at every decision and the
+       signal and threshold pairs shared one tail. Residues 35 to 63 mV beyond ±Vref/4
+       were left at 0 at ss_cold, while the comparator bench, with an ideal 0.8 V common
+       mode and tt timing, passed.
+     - Serious
+     - COMPARATOR_FIX
+     - Row comparator_timing at four corners: every decision of the convert bench's runs
+       whose residue lies more than 25 mV beyond ±Vref/4 must be taken, and every one more
+       than 25 mV inside must be 0; four of its inputs put d1 27.5 mV on each side of each
+       threshold. Rows comparator_hi_threshold and comparator_lo_threshold. Tests of
+       threshold_check.
+   * - D1
+     - D1_CASE
+     - Serious
+     - D1_FIX
+     - D1_COVER
+   * - D2
+     - D2_CASE
+     - Serious
+     - D2_FIX
+     - D2_COVER
+   * - D3
+     - D3_CASE
+     - Serious
+     - D3_FIX
+     - D3_COVER
+   * - D4
+     - The benches converted their first frame before the common mode had settled (0.891 V
+       at edge 7 of settling_normal at tt, 0.824 V by edge 12): the servo operating point
+       was not the periodic steady state.
+     - Moderate
+     - With tracking held through its gaps the common mode stays within 4 mV of the next
+       frame's. The same input converted in two consecutive frames gives residues within
+       0.001 mV (tt) and 0.006 mV (ss_cold) up to r3, an input-referred difference under
+       1 uV, so the benches from the servo operating point keep no start-up hold.
+     - The tolerance note, section 7 (two runs at reltol 1e-4, tt and ss_cold).
+   * - D5
+     - bench/boost_loop.sp and bench/cm_loop.sp loaded the OTA with MIM stand-ins switched
+       by 10 ohm and 1e12 ohm resistors, ideal switches between blocks.
+     - Moderate
+     - Both benches carry the real path switches, the capacitor array, the bootstrapped
+       switches, both comparators and the stage's wire estimates, with the control lines
+       at fixed levels through 500 ohm, as mdac_loop does.
+     - Rows cm_phase_margin (86.6 to 87.8 degrees) and boost_phase_margin (53.7 to 59.9
+       degrees) at four corners.
+   * - D6
+     - The flow extracts one RC corner for both Liberty corners, and the hold slack of
+       0.139 ns was reported without the path that set it.
+     - Minor
+     - The README says that the platform has one RC corner. The flow's report gives each
+       Liberty corner's worst setup and hold path with its start and end points: the
+       fast corner's hold is set by start into the register that reads it, an input with
+       a minimum delay of 0.
+     - Rows controller_hold_slack and controller_setup_slack. Tests of read_corner_paths.
+   * - D7
+     - D7_CASE
+     - Minor
+     - D7_FIX
+     - D7_COVER
+   * - D8
+     - Magic counted the met4 pad over each MIM unit against its met3 bottom plate (10.44 fF
+       a unit), so every extracted bench saw Cs and Cf 4.3% above silicon. The summing nodes
+       had 20.7 to 26.8 fF to ground and 3.5 to 7.7 fF to one another, against the
+       documents' "equal crossings".
+     - Minor
+     - Each unit is contacted by six via3 at one edge, and the summing nodes leave each pair
+       on met4 lines between grounded shields in the channels, so no met4 or met5 lies over
+       a unit beyond the landing. The wiring between the plates is 0.97 fF a capacitor and
+       Cs and Cf extract at 500.9 fF. The route order with the smallest imbalance was kept
+       and the documents give the extracted figures.
+     - Tests test_only_the_landing_lies_over_each_unit, test_every_top_plate_has_its_via3 and
+       the crossing tests. The cap_array configuration (DRC, LVS, ratios).
+   * - D9
+     - D9_CASE
+     - Minor
+     - D9_FIX
+     - D9_COVER
+   * - D10
+     - telcyc/model.py held 1035 lines: the block decks, their reading, the parameter file
+       and the model runner.
+     - Minor
+     - D10_FIX
+     - D10_COVER
+   * - B4
+     - The CI run took 40 to 56 minutes on 8 cores and 275 to 340 CPU minutes, with path_gain
+       at 85 to 114.
+     - Serious
+     - CI_FIX
+     - The README's table of CPU minutes for each bench, from the CI run.

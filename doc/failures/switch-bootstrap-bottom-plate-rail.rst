@@ -8,7 +8,8 @@ to vrefn. At the end of that phase the top plates open on the early phase and
 the bottom plates on the mid phase, which is bottom-plate sampling, and the
 plates float for about 2.5 ns until the path's amplifying phase begins.
 
-This note is open. The row bootstrap_voltage is not met while it stands.
+The kick is removed by the controller's start-up hold (section 4), and the row
+bootstrap_voltage is met at every corner.
 
 1. What was seen
 ----------------
@@ -86,3 +87,39 @@ OTA outputs stay off the rails whenever a sampling path opens, for example by
 holding the stage in tracking until the CMFB has settled, by starting the
 CMFB control nearer its settled value, or by limiting the OTA output swing to
 about 0.3 V inside the supply.
+
+4. Fix
+------
+
+The controller now holds both paths tracking and the OTA in reset for a start-up count of
+clocks after reset (STARTUP_CLOCKS, 16 in the product, 2 us), so no path samples an OTA
+output until the common mode has settled (1.41 us at tt from the ramp, 1.47 us at ff_hot
+from the CMFB at ground, in the earlier runs). The three attempts that the pending list
+claimed were never run against this cause: they addressed the tracking gap of the note
+"Bootstrap switch: bottom plate released early after the tracking gap".
+
+The startup bench now judges every device of the four switches from t = 0 with the
+controller driving the enables, through the supply ramp, the hold and one frame in which
+each switch tracks, samples and holds against both ends of the input range. The figures
+are given in the table below (signoff sim of the startup bench at each corner, schematic
+with the array extracted, ramp run at reltol 1e-4 and chgtol 3e-14, commits e5483a6 to
+5b7b1a6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest excess over the supply
+     - Ready
+   * - tt
+     - 6.12 mV
+     - 1.82 us
+   * - ss_cold
+     - 4.05 mV
+     - 1.94 us
+   * - ss_hot
+     - 3.20 mV
+     - 1.88 us
+   * - ff_hot
+     - 6.34 mV
+     - 1.69 us

@@ -9,8 +9,8 @@ in the startup runs). The bottom-plate hold
 rises. After a short gap it is only part of the way up when the switch closes
 again, and the bottom plate is then released before the gate is up.
 
-This note is open. The bootstrap testbench tracks for 250 ns without a gap and
-does not show the effect.
+The gap is removed in the clock generator (section 4), and the row bootstrap_excess is
+met at every corner.
 
 1. What was seen
 ----------------
@@ -67,3 +67,32 @@ offf to hold, gated by ``onf``, charged hold within the gap but loaded offf,
 and the switch then opened in 2.13 ns at ss_cold against the 1.5 ns allowed.
 Neither is kept. A hold that is released by the gate itself rather than by a
 delay from onb would not depend on the length of the off time.
+
+4. Fix
+------
+
+The three remedies above worked on the switch and left the cause in place. Tracking is now
+one continuous phase: clock_gen adds the bridge term t1·t2 to the tracking line (trk, rst,
+rstb and rsti) and to both top-plate lines, so none of them falls in the gaps inside h12 to
+h15. t1 falls early in h15, so the sample still closes with p2i at the end of h15. The
+clock_gen bench now counts any fall of trk, rst or rsti, or rise of trkb or rstb, from the
+h12 late rise to the end of h15 as a phase error (row clock_phases); the previous clock
+generator gives five there and the bridged one none (schematic, ss_cold).
+
+The bootstrap bench's second track no longer drops for 3 ns, and the switch alone from its
+drivers gives the figures in the table below (signoff sim of the bootstrap bench,
+schematic, commit 46e5785).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest excess over the supply
+   * - tt
+     - 2.77 mV
+   * - ss_cold
+     - 4.09 mV
+   * - ss_hot
+     - 3.09 mV
+   * - ff_hot
+     - 3.43 mV
