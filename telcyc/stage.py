@@ -123,18 +123,40 @@ def pin_decisions(time, dec_hi, dec_lo, capture_times, threshold):
     return decisions
 
 
-def stage_core():
-    """The stage with its bias and ladder, and the lines as ports in place of clock_gen."""
+# Analog inputs of the logic: the clock generator's phases and the controller's enables
+PHASES = ["e1", "m1", "p1i", "e2", "m2", "p2i"]
+ENABLES = ["run1", "hold1", "track1", "run2", "track2"]
+SOURCED = ["p1", "p1b", "p2", "p2b", "strobe"]
+
+
+def stage_core(vdd):
+    """The stage with its bias and ladder, and clock_gen's logic in place of clock_gen, so
+    that the lines are inner nodes of the instance as in telcyc_core."""
+    inputs = PHASES + ENABLES
     return "\n".join([
-        ".subckt stage_core vinp vinn vrefp vrefn ibias qhi qlo strobe",
-        f"+                  {' '.join(ALL_LINES)}",
+        ".subckt stage_core vinp vinn vrefp vrefn ibias dec_hi dec_lo",
+        f"+                  {' '.join(f'{name}_s' for name in inputs + SOURCED)}",
         "+                  vdda vssa vddd vssd",
         "xbias   ibias vbn vbp vbnc vbpc vnref vpref vdda vdda vssa bias",
         "xladder vrefp vrefn vthp vcm vthn vssa ref_ladder",
         "xstage vinp vinn vrefp vrefn vcm vthp vthn outp outn qhi qlo strobe",
         f"+      {' '.join(ALL_LINES)}",
         "+      vbn vbp vbnc vbpc vnref vpref vdda vssa stage",
-    ] + [f"cw_{line} {line} vssd {LINE_WIRE}" for line in ALL_LINES + ["strobe", "qhi", "qlo"]] + [
+        "",
+        "* logic",
+        f"abridge_in [qhi qlo {' '.join(f'{name}_s' for name in inputs)}]",
+        f"+          [d_qhi d_qlo {' '.join(f'd_{name}' for name in inputs)}] to_logic",
+        logic_netlist(),
+        f"abridge_out [{' '.join(f'd_{line}' for line in BRIDGED)}]",
+        f"+           [{' '.join(f'e_{line}' for line in BRIDGED)}] to_analog",
+        "abridge_pins [d_dec_hi d_dec_lo] [dec_hi dec_lo] to_analog",
+        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
+        "",
+        "* drivers and wires",
+    ] + [f"rd_{line} e_{line} {line} {DRIVER_OHMS}" for line in BRIDGED]
+      + [f"rd_{line} {line}_s {line} {DRIVER_OHMS}" for line in SOURCED]
+      + [f"cw_{line} {line} vssd {LINE_WIRE}" for line in ALL_LINES + ["strobe", "qhi", "qlo"]] + [
         ".ends stage_core",
     ])
 
@@ -183,7 +205,7 @@ class StageRun(MacroRun):
         return [self.edge_time(self.sample_edge(frame) + phase + 1) for phase in range(1, DECISIONS + 1)]
 
     def result(self, waves, workdir, cpu):
-        decisions = [pin_decisions(waves["time"], waves["v(x_dec_hi)"], waves["v(x_dec_lo)"],
+        decisions = [pin_decisions(waves["time"], waves["v(dec_hi)"], waves["v(dec_lo)"],
                                    self.capture_times(frame), self.vdd / 2) for frame in range(self.frames)]
         return StageResult(self, waves, "", cpu, decisions)
 
@@ -213,7 +235,7 @@ class StageRun(MacroRun):
         return f"vstrobe_src strobe_s 0 pwl({' '.join(points)})"
 
     def vectors(self):
-        nodes = ["xcore.outp", "xcore.outn", "x_dec_hi", "x_dec_lo"] + self.extra_saves
+        nodes = ["xcore.outp", "xcore.outn", "dec_hi", "dec_lo"] + self.extra_saves
         return [f"v({node})" for node in nodes]
 
     def circuit(self, header, cells):
@@ -223,12 +245,13 @@ class StageRun(MacroRun):
             for name, rise, fall in zip(("e", "m", "p"), PHASE_RISES[phase], PHASE_FALLS[phase]):
                 phases.append(self.phase_source(f"{name}{phase}" + ("i" if name == "p" else ""), rising,
                                                 rise - BRIDGE_DELAY, fall - BRIDGE_DELAY))
-        lines = [
-            f"* {self.name}: Telcyc stage with the controller and clock generator logic",
+        ports = " ".join(f"{name}_s" for name in PHASES + ENABLES + SOURCED)
+        return [
+            f"* {self.name}: Telcyc stage with the controller's enables and the clock generator's logic",
             header,
             cells,
             levels(),
-            stage_core(),
+            stage_core(vdd),
             "",
             "* supplies, references and bias",
             self.supply_source("vdda", vdd),
@@ -248,8 +271,8 @@ class StageRun(MacroRun):
             "rinp vinp_s vinp 1k",
             "rinn vinn_s vinn 1k",
             "",
-            "xcore vinp vinn vrefp vrefn ibias qhi qlo strobe",
-            f"+     {' '.join(ALL_LINES)}",
+            "xcore vinp vinn vrefp vrefn ibias dec_hi dec_lo",
+            f"+     {ports}",
             "+     vdda vssa vddd vssd stage_core",
             "",
             "* phases of the clock generator, the CMFB's phases and the strobe",
@@ -259,25 +282,10 @@ class StageRun(MacroRun):
             self.phase_source("p2", False, CMFB_RISES["2"], CMFB_FALLS["2"]),
             self.phase_source("p2b", True, CMFB_FALLS["2"], CMFB_RISES["2"]),
             self.strobe_source(),
-        ] + [f"r{line} {line}_s {line} {DRIVER_OHMS}" for line in ("p1", "p1b", "p2", "p2b", "strobe")] + [
             "",
             "* controller's enables",
             self.enable_sources(),
-            "",
-            "abridge_in [qhi qlo e1_s m1_s p1i_s e2_s m2_s p2i_s run1_s hold1_s track1_s run2_s track2_s]",
-            "+          [d_qhi d_qlo d_e1 d_m1 d_p1i d_e2 d_m2 d_p2i d_run1 d_hold1 d_track1 d_run2 d_track2]",
-            "+          to_logic",
-            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p",
-            "",
-            "* clock generator logic",
-            logic_netlist(),
-            f"abridge_out [{' '.join(f'd_{line}' for line in BRIDGED)}]",
-            f"+           [{' '.join(f'e_{line}' for line in BRIDGED)}] to_analog",
-            f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
-            "abridge_pins [d_dec_hi d_dec_lo] [x_dec_hi x_dec_lo] to_analog",
         ]
-        lines += [f"rd_{line} e_{line} {line} {DRIVER_OHMS}" for line in BRIDGED]
-        return lines
 
 
 @dataclass
