@@ -17,15 +17,20 @@ module controller_tb;
     // halving). A frame whose rising edges h0 to h12 meet that span gives no valid.
     localparam int RECOMPUTE = 178;
 
-    // D carries 20 fractional bits. With P truncated after each of the 11 products and
-    // w < 1, Pk is low by less than k LSBs of D and P11/2 by less than 6, so D is off by
-    // less than (66 + 6) LSBs, which is 72 * 512 / 2^20 = 0.0352 of a code. The code
-    // must equal floor(512 (D + 1)) of exact arithmetic unless that value lies within
-    // 0.0352 of an integer, where either neighbour is right.
-    localparam int  FRACTION = 20;
-    localparam real MARGIN   = 72.0 * 512.0 / (2.0 ** FRACTION);
+    // D carries 20 fractional bits, with Pk = floor(Pk-1 w / 2^16) from P0 = 2^20, the
+    // stage weights Pk-1 - Pk and P11 / 2 truncated. The code must equal floor(512 (D + 1))
+    // of that arithmetic exactly, and every stage weight must hold its value once the
+    // controller has taken its words, because a weight one LSB off moves a code only
+    // where D lies within one LSB of a code edge.
+    localparam int FRACTION = 20;
+    localparam int STAGES   = 12;
 
     localparam logic [15:0] RESET_WORD = 16'h8000;
+    localparam int          STARTUP    = 16;
+
+    // words whose stage weights 2 to 12 are all odd (the first is always even)
+    localparam logic [15:0] ODD_A = 16'h7ffd;
+    localparam logic [15:0] ODD_B = 16'h8053;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -43,7 +48,7 @@ module controller_tb;
     real vrefp = 1.1;
     real vrefn = 0.5;
 
-    telcyc_ctrl controller (.*);
+    telcyc_ctrl #(.STARTUP_CLOCKS(STARTUP)) controller (.*);
 
     telcyc_model macro (
         .vinp   (vinp),
@@ -89,20 +94,32 @@ module controller_tb;
     // Frame position
     // -------------------------------------------------------------------------
 
-    // opening is the half period that the latest edge began, -1 in reset. The first
-    // rising edge after reset begins h12 of the frame before the first sample.
+    // opening is the half period that the latest edge began, and -1 in reset and through
+    // the start-up hold. The first rising edge after STARTUP held ones begins h12 of the
+    // frame before the first sample.
     int rising = 0;
     int opening = -1;
+    int held = 0;
 
     always @(posedge clk or negedge clk) begin
         if (clk)
             rising++;
-        if (!rst_n)
+        if (!rst_n) begin
             opening = -1;
-        else if (opening >= 0)
+            held = 0;
+        end else if (opening >= 0)
             opening = (opening + 1) % 16;
+        else if (clk && held < STARTUP)
+            held++;
         else if (clk)
             opening = 12;
+    end
+
+    // Reset clears raw, code and valid, and the hold must leave them there
+    always @(posedge clk or negedge clk) begin
+        #(SETTLE);
+        if (rst_n && opening < 0 && held > 0 && ({valid, raw, code} !== '0))
+            fail($sformatf("start-up hold: valid %b raw %h code %0d, expected all zero", valid, raw, code));
     end
 
     // -------------------------------------------------------------------------
@@ -141,33 +158,56 @@ module controller_tb;
         endcase
     endfunction
 
-    // 512 (D + 1) in exact arithmetic; r1, r3 .. r11 come from path B
-    function automatic real exact_level(logic [23:0] word, logic [15:0] word_a, logic [15:0] word_b);
-        real product;
-        real next;
-        real total;
-        product = 1.0;
-        total = 0.0;
-        for (int stage = 1; stage <= 11; stage++) begin
-            next = product * ((stage % 2) ? word_b : word_a) / 65536.0;
-            total += decision(word, stage) * (product - next);
+    // Pk-1 - Pk for k = 1 to 11 and P11 / 2 for k = 12; odd k uses path B's word
+    function automatic longint weight(int stage, logic [15:0] word_a, logic [15:0] word_b);
+        longint product;
+        longint next;
+        product = longint'(1) << FRACTION;
+        for (int k = 1; k < STAGES; k++) begin
+            next = (product * ((k % 2) ? word_b : word_a)) >>> 16;
+            if (k == stage)
+                return product - next;
             product = next;
         end
-        total += decision(word, 12) * product / 2.0;
-        return 512.0 * (total + 1.0);
+        return product >>> 1;
     endfunction
 
-    function automatic int clamp(real level);
-        if (level < 0.0)
+    function automatic int clamp(longint level);
+        if (level < 0)
             return 0;
-        if (level > 1023.0)
+        if (level > 1023)
             return 1023;
         return int'(level);
     endfunction
 
-    function automatic int ideal_code(real vin);
-        return clamp($floor(512.0 * (vin / VREF + 1.0)));
+    function automatic int expected_code(logic [23:0] word, logic [15:0] word_a, logic [15:0] word_b);
+        longint total;
+        total = 0;
+        for (int stage = 1; stage <= STAGES; stage++)
+            total += decision(word, stage) * weight(stage, word_a, word_b);
+        return clamp(((total + (longint'(1) << FRACTION)) <<< 9) >>> FRACTION);
     endfunction
+
+    function automatic int ideal_code(real vin);
+        return clamp(longint'($floor(512.0 * (vin / VREF + 1.0))));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Stage weights
+    // -------------------------------------------------------------------------
+
+    // checked when a recomputation ends or reset ends one, against the words held
+    int weight_checks = 0;
+
+    always @(negedge controller.busy or posedge rst_n) begin
+        #(SETTLE);
+        for (int stage = 1; stage <= STAGES; stage++)
+            if (controller.stage_weight[stage] !== weight(stage, controller.word_a, controller.word_b))
+                fail($sformatf("words %04h %04h: stage weight %0d is %0d, expected %0d", controller.word_a,
+                               controller.word_b, stage, controller.stage_weight[stage],
+                               weight(stage, controller.word_a, controller.word_b)));
+        weight_checks++;
+    end
 
     // -------------------------------------------------------------------------
     // Frames and results
@@ -238,9 +278,7 @@ module controller_tb;
     endtask
 
     task automatic check_result();
-        real level;
-        real nearest;
-        int  error;
+        int error;
         if (marked && spoiled(first_rise))
             spoiled_frames++;
         if (valid !== 1'b1)
@@ -250,16 +288,9 @@ module controller_tb;
             if (raw[25 - 2 * stage -: 2] === 2'b11)
                 fail($sformatf("raw %06h: d%0d has both hi and lo", raw, stage));
 
-        level = exact_level(raw, used_a, used_b);
-        nearest = $floor(level + 0.5);
-        if (level - nearest < MARGIN && nearest - level < MARGIN) begin
-            if (code !== clamp(nearest) && code !== clamp(nearest - 1.0))
-                fail($sformatf("raw %06h words %04h %04h: code %0d, expected %0d or %0d (512 (D + 1) = %.6f)",
-                               raw, used_a, used_b, code, clamp(nearest - 1.0), clamp(nearest), level));
-        end else if (code !== clamp($floor(level))) begin
-            fail($sformatf("raw %06h words %04h %04h: code %0d, expected %0d (512 (D + 1) = %.6f)",
-                           raw, used_a, used_b, code, clamp($floor(level)), level));
-        end
+        if (code !== expected_code(raw, used_a, used_b))
+            fail($sformatf("raw %06h words %04h %04h: code %0d, expected %0d", raw, used_a, used_b, code,
+                           expected_code(raw, used_a, used_b)));
 
         // With words that match the model's gains, the twelve decisions leave less than
         // a quarter of a code between D and the input, so the code may miss its ideal
@@ -395,7 +426,10 @@ module controller_tb;
         convert(RANDOM, 300);
         convert(RAMP, 600);
 
-        // the reset words, from a rising-edge half period
+        // odd stage weights, then the reset words from a rising-edge half period
+        at_half(6);
+        set_words(ODD_A, ODD_B);
+        convert(RANDOM, 300);
         at_half(2);
         set_words(RESET_WORD, RESET_WORD);
         convert(RANDOM, 300);
@@ -403,10 +437,13 @@ module controller_tb;
         $fclose(record);
         $display("checked %0d codes, %0d against their inputs (largest error %0d), %0d marked frames spoiled",
                  checked, checked_ideal, worst_ideal, spoiled_frames);
+        $display("checked %0d sets of stage weights", weight_checks);
         if (checked < 4000)
             fail($sformatf("only %0d codes checked", checked));
         if (checked_ideal < 2500)
             fail($sformatf("only %0d codes checked against their inputs", checked_ideal));
+        if (weight_checks < 8)
+            fail($sformatf("only %0d sets of stage weights checked", weight_checks));
         $display("failures %0d unknown_outputs %0d", failures, unknowns);
         $display("DONE");
         $finish;
