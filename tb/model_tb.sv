@@ -12,6 +12,7 @@ module model_tb;
     localparam real INPUT_MOVE = 100.0;
     localparam int  SPARE      = 4;
     localparam int  SETTLING   = 24;
+    localparam int  STARTUP    = 16;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -33,8 +34,7 @@ module model_tb;
     // Controller and model
     // -------------------------------------------------------------------------
 
-`ifdef CTRL_WEIGHTS
-    telcyc_ctrl controller (
+    telcyc_ctrl #(.STARTUP_CLOCKS(STARTUP)) controller (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
@@ -51,22 +51,6 @@ module model_tb;
         .raw      (raw),
         .valid    (valid)
     );
-`else
-    telcyc_ctrl controller (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .dec_hi   (dec_hi),
-        .dec_lo   (dec_lo),
-        .run1     (run1),
-        .hold1    (hold1),
-        .track1   (track1),
-        .run2     (run2),
-        .track2   (track2),
-        .raw      (raw),
-        .valid    (valid)
-    );
-`endif
 
     telcyc_model macro (
         .vinp   (vinp),
@@ -167,18 +151,20 @@ module model_tb;
     // Sequence
     // -------------------------------------------------------------------------
 
-    // Reset is released before the first rising edge, which opens h12 of the first
-    // frame with start already high, so every frame from the first one is marked.
+    // Reset is released before the first rising edge. The controller then holds both
+    // paths tracking for its start-up count of clocks, and the first rising edge after
+    // the hold opens h12 of the first frame with start already high, so every frame
+    // from the first one is marked.
     initial begin
         rst_n = 1'b0;
         #20 rst_n = 1'b1;
     end
 
-    // eight clocks a frame, and a few frames to spare
+    // eight clocks a frame, the start-up hold, and a few frames to spare
     int clocks = 0;
     always @(posedge clk) begin
         clocks++;
-        if (clocks > 8 * (conversions + SETTLING + SPARE))
+        if (clocks > 8 * (conversions + SETTLING + SPARE) + STARTUP)
             $fatal(1, "model_tb: %0d conversions after %0d clocks, %0d asked for", written, clocks, conversions);
     end
 
@@ -215,13 +201,9 @@ module model_tb;
         if (valid === 1'b1 && frames > SETTLING) begin
             if ($isunknown(raw))
                 $fatal(1, "model_tb: raw is unknown at %0t", $time);
-`ifdef CTRL_WEIGHTS
             if ($isunknown(code))
                 $fatal(1, "model_tb: code is unknown at %0t", $time);
             $fdisplay(record, "%06h # %.9f %0d", raw, sampled, code);
-`else
-            $fdisplay(record, "%06h # %.9f", raw, sampled);
-`endif
             written++;
             if (written == conversions) begin
                 $fclose(record);

@@ -202,36 +202,11 @@ class ModelRecord:
     codes: list = None
 
 
-def controller_ports(source=ROOT / "rtl" / "telcyc_ctrl.sv"):
-    """Port names of telcyc_ctrl, from its module header."""
-    text = re.sub(r"//[^\n]*", "", Path(source).read_text())
-    match = re.search(r"\bmodule\s+telcyc_ctrl\b[^(]*\((.*?)\);", text, re.S)
-    if not match:
-        raise SimulationError(f"{source} has no telcyc_ctrl module header")
-    ports = set(re.findall(r"\b(\w+)\s*(?:,|$)", match.group(1).strip()))
-    if not {"clk", "raw", "valid"} <= ports:
-        raise SimulationError(f"can't read the ports of telcyc_ctrl in {source}")
-    return ports
-
-
-def controller_defines():
-    """The testbench wires weight_a, weight_b and code only when the controller has them."""
-    ports = controller_ports()
-    present = {"weight_a", "weight_b", "code"} & ports
-    if not present:
-        return []
-    if len(present) != 3:
-        raise SimulationError(f"the controller has {', '.join(sorted(present))} but not all of "
-                              "weight_a, weight_b and code")
-    return ["-DCTRL_WEIGHTS"]
-
-
 def compile_model(workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     target = workdir / "model_tb.vvp"
-    command = (["iverilog", "-g2012", "-o", str(target), "-s", "model_tb"] + controller_defines()
-               + [str(source) for source in MODEL_SOURCES])
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "model_tb"] + [str(source) for source in MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?i)\b(error|sorry)\b", text):

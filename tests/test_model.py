@@ -13,7 +13,7 @@ from telcyc.corners import ROOT
 from telcyc.measure import MeasurementError
 from telcyc.model import (
     DcInputs, ModelError, ModelParameters, Ramp, at_frequency, capacitance, check_levels,
-    controller_ports, crossover, divider_parasitic, expect, gain_db, integrated_noise, loop_run,
+    crossover, divider_parasitic, expect, gain_db, integrated_noise, loop_run,
     middlebrook, parameters_from_runs, read_record, read_tagged, reference_level, run_model,
     time_constant,
 )
@@ -389,22 +389,6 @@ def test_read_record_checks_length_and_codes():
         read_record(text.replace("# -0.3 256", "# -0.3"), 2)
 
 
-def test_controller_ports_of_both_versions(tmp_path):
-    old = tmp_path / "old.sv"
-    old.write_text("module telcyc_ctrl (\n  input logic clk, // clock\n  input logic rst_n,\n"
-                   "  output logic [23:0] raw,\n  output logic valid\n);\nendmodule\n")
-    assert controller_ports(old) == {"clk", "rst_n", "raw", "valid"}
-    new = tmp_path / "new.sv"
-    new.write_text("module telcyc_ctrl (\n  input logic clk,\n  input logic [15:0] weight_a,\n"
-                   "  input logic [15:0] weight_b,\n  output logic [23:0] raw,\n  output logic [9:0] code,\n"
-                   "  output logic valid\n);\nendmodule\n")
-    assert {"weight_a", "weight_b", "code"} <= controller_ports(new)
-    broken = tmp_path / "broken.sv"
-    broken.write_text("module other (input clk);\nendmodule\n")
-    with pytest.raises(SimulationError):
-        controller_ports(broken)
-
-
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
@@ -421,8 +405,7 @@ def test_ideal_model_converts_dc_inputs_to_ideal_codes(tmp_path):
     assert record.inputs == pytest.approx(inputs, abs=1e-9)
     assert [reconstruct_raw(raw, 0x8000, 0x8000) for raw in record.raw] == codes
     assert [ideal_code(vin) for vin in inputs] == codes
-    if record.codes is not None:
-        assert record.codes == codes
+    assert record.codes == codes
 
 
 def test_path_gain_error_moves_decisions_as_predicted(tmp_path):
