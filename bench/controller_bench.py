@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from telcyc.bench import child_cpu_seconds  # noqa: E402
-from telcyc.model import ModelParameters  # noqa: E402
+from telcyc.model_params import ModelParameters  # noqa: E402
 from telcyc.reconstruct import RecordError, check_word, reconstruct_raw, word_from_gain  # noqa: E402
 
 SOURCES = [ROOT / "tb" / "controller_tb.sv", ROOT / "model" / "telcyc_model.sv",

@@ -7,7 +7,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from telcyc.model import Ramp, block_runs, run_model
+from telcyc.blocks import block_runs
+from telcyc.model import Ramp, run_model
 from telcyc.reconstruct import gain_from_word
 from telcyc.trim import trim
 

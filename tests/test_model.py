@@ -11,11 +11,11 @@ import pytest
 from telcyc.bench import SimulationError
 from telcyc.corners import ROOT
 from telcyc.measure import MeasurementError
-from telcyc.model import (
-    DcInputs, ModelError, ModelParameters, Ramp, at_frequency, capacitance, check_levels,
-    crossover, divider_parasitic, expect, gain_db, integrated_noise, loop_run,
-    middlebrook, parameters_from_runs, read_record, read_tagged, reference_level, run_model,
-    time_constant,
+from telcyc.blocks import expect, loop_run, parameters_from_runs, read_tagged
+from telcyc.model import DcInputs, Ramp, read_record, run_model
+from telcyc.model_params import (
+    ModelError, ModelParameters, at_frequency, capacitance, check_levels, crossover, divider_parasitic, gain_db,
+    integrated_noise, middlebrook, reference_level, time_constant,
 )
 from telcyc.reconstruct import ideal_code, parse_raw, reconstruct_raw, stage_decisions
 
