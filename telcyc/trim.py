@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from telcyc.reconstruct import DECISIONS, WORD_BITS, RecordError, parse_record
+from telcyc.reconstruct import CODE_BITS, DECISIONS, WORD_BITS, RecordError, parse_record
 
 MIN_HITS      = 16          # conversions a code, over the inner codes
 INNER_CODES   = 1022
@@ -16,6 +16,8 @@ WORD_HIGH     = round((1 << WORD_BITS) / GAIN_LOW)
 GRID_POINTS   = 21
 REFINE_STEPS  = 9
 TREND_DEGREE  = 3
+SEGMENTS      = 16          # stretches of the range whose densities are compared
+DENSITY_LIMIT = 0.05        # largest departure of a stretch from the mean density
 
 
 class TrimError(RecordError):
@@ -50,7 +52,9 @@ def trim_decisions(decisions):
     density over wide stretches and can move the words by several tenths of a percent.
     """
     inner = inner_conversions(decision_array(decisions))
-    return search(inner)
+    words = search(inner)
+    check_density(inner, *words)
+    return words
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +91,26 @@ def inner_conversions(decisions):
         raise TrimError(f"ramp record is too short: {inner.shape[0]} conversions inside the range, "
                         f"at least {needed} needed for {MIN_HITS} a code")
     return np.ascontiguousarray(inner.T, dtype=float)
+
+
+def check_density(inner, word_a, word_b):
+    """Refuse a record whose inputs are not spread evenly over the range under the words found.
+
+    The solver straightens the sorted reconstruction, which holds only for a ramp. A ramp
+    bowed by 10 LSB moves the density of a stretch by 3.7%, the model's trim ramps by
+    under 1%, and a step of 10% in density moves the words by 0.035%.
+    """
+    values = np.einsum("k,kn->n", stage_coefficients(word_a, word_b)[:, 0], inner)
+
+    # the inner codes 1 to 1022
+    edge = 1 - 2.0 ** (1 - CODE_BITS)
+    counts, _ = np.histogram(values, bins=SEGMENTS, range=(-edge, edge))
+    departure = counts / counts.mean() - 1
+    worst = int(np.argmax(np.abs(departure)))
+    if abs(departure[worst]) > DENSITY_LIMIT:
+        raise TrimError(f"code density is not even over the range: stretch {worst + 1} of {SEGMENTS} holds "
+                        f"{departure[worst] * 100:+.1f}% against the mean, more than "
+                        f"{DENSITY_LIMIT * 100:.0f}%, so the record is not a ramp")
 
 
 # ------------------------------------------------------------------------------

@@ -20,9 +20,13 @@ def ramp_codes(widths, ends=40):
     return np.random.default_rng(7).permutation(codes)
 
 
-def sine(amplitude=FULL, cycles=CYCLES, harmonic=0.0, noise=0.0, seed=3):
-    phase = 2 * np.pi * cycles * np.arange(CODES) / CODES + 0.3
-    values = amplitude * (np.sin(phase) + harmonic * np.sin(3 * phase))
+def sine(amplitude=FULL, cycles=CYCLES, harmonic=0.0, noise=0.0, seed=3, second=0.0, beside=0.0):
+    """Quantized sine; harmonic, second and beside are the third and second harmonics and a
+    tone one bin above the signal, relative to it."""
+    count = np.arange(CODES)
+    phase = 2 * np.pi * cycles * count / CODES + 0.3
+    values = amplitude * (np.sin(phase) + harmonic * np.sin(3 * phase) + second * np.sin(2 * phase)
+                          + beside * np.sin(2 * np.pi * (cycles + 1) * count / CODES))
     values = values + noise * np.random.default_rng(seed).standard_normal(CODES) / 512
     return quantize(values)
 
@@ -111,6 +115,19 @@ def test_third_harmonic_known_answer():
     measured = sndr(sine(harmonic=10 ** (-50 / 20)), CYCLES)
     assert measured == pytest.approx(expected_sndr(FULL, 10 ** (-50 / 20)), abs=0.1)
     assert measured == pytest.approx(49.73, abs=0.1)
+
+
+def test_second_harmonic_known_answer():
+    measured = sndr(sine(FULL * 0.98, second=10 ** (-50 / 20)), CYCLES)
+    assert measured == pytest.approx(expected_sndr(FULL * 0.98, 10 ** (-50 / 20)), abs=0.1)
+    assert measured == pytest.approx(49.73, abs=0.15)
+
+
+def test_tone_beside_the_signal_counts_as_noise():
+    # -40 dBc in the next bin passes the leakage check and must not join the signal
+    measured = sndr(sine(FULL * 0.98, beside=10 ** (-40 / 20)), CYCLES)
+    assert measured == pytest.approx(expected_sndr(FULL * 0.98, 10 ** (-40 / 20)), abs=0.05)
+    assert measured == pytest.approx(39.96, abs=0.1)
 
 
 def test_added_noise_known_answer():

@@ -275,9 +275,12 @@ def synthetic_logs():
 
 
 def write_noise(folder):
+    # the gain from the source at the OTA's input to its output is 2 at the start of the
+    # sweep and falls from 1 GHz, so that it is 0.02 at the top
     frequency = np.logspace(4, 11, 141)
     output = np.where(frequency < 1e8, 40e-9, 40e-9 * 1e8 / frequency)
-    np.savetxt(folder / "noise_ota.dat", np.column_stack([frequency, output, frequency, output / 2.0]))
+    gain = 2.0 / np.sqrt(1 + (frequency / 1e9) ** 2)
+    np.savetxt(folder / "noise_ota.dat", np.column_stack([frequency, output, frequency, output / gain]))
     np.savetxt(folder / "noise_sample.dat", np.column_stack([frequency, np.full(frequency.size, 1e-9)]))
     return (integrated_noise(frequency, output), integrated_noise(frequency, np.full(frequency.size, 1e-9)))
 

@@ -7,7 +7,7 @@ from functools import cache
 import numpy as np
 import pytest
 
-from synthetic_adc import LSB, VREF, SyntheticAdc
+from synthetic_adc import LSB, VREF, SyntheticAdc, raw_words, record_text
 from telcyc.linearity import code_density
 from telcyc.reconstruct import (
     RecordError, gain_from_word, parse_record, reconstruct, stage_decisions, stage_weights, word_from_gain,
@@ -110,6 +110,22 @@ def test_decisions_give_the_same_words_as_text():
     assert trim_decisions(np.array(parse_record(text))) == words
 
 
+def bowed_ramp(bow, hits_per_code=16.5, overrange=1.03):
+    """Ramp record whose middle lies bow LSB above the straight line through its ends."""
+    count = int(round(hits_per_code * 1024 * overrange))
+    place = np.linspace(-1.0, 1.0, count)
+    vin = overrange * VREF * place + bow * LSB * (1 - place ** 2)
+    return record_text(realistic(2.005, 1.995).decisions(vin, seed=11))
+
+
+@pytest.mark.parametrize("bow", [1, 5, 10, -10])
+def test_bowed_ramp_keeps_the_words(bow):
+    # a line in place of the cubic moves the words by 0.05% at a bow of 1 LSB
+    straight = [gain_from_word(word) for word in ramp(2.005, 1.995)[1]]
+    bowed = [gain_from_word(word) for word in trim(bowed_ramp(bow))]
+    assert bowed == pytest.approx(straight, rel=1e-4)
+
+
 # ------------------------------------------------------------------------------
 # Refused ramps
 # ------------------------------------------------------------------------------
@@ -133,10 +149,36 @@ def test_ramp_cut_short_of_an_end_fails(keep, end):
         trim("".join(lines(text)[keep]))
 
 
+@pytest.mark.parametrize("end, word", [("top", 0b10), ("bottom", 0b01)])
+def test_few_saturated_conversions_at_an_end_fail(end, word):
+    text, _ = ramp(2.005, 1.995)
+    saturated = f"{int(raw_words(np.full((1, 12), 1 if word == 0b10 else -1))[0]):06x}\n"
+    kept = [line for line in lines(text) if line != saturated]
+    assert len(lines(text)) - len(kept) > 200
+    with pytest.raises(TrimError, match=f"{end} end: 5 saturated"):
+        trim("".join(kept + [saturated] * 5))
+
+
 def test_ramp_inside_the_range_fails():
     text = realistic(2.005, 1.995).ramp_record(20, 0.95)
     with pytest.raises(TrimError, match="bottom end"):
         trim(text)
+
+
+def test_uneven_ramp_fails():
+    # a fifth more conversions below the middle than above it
+    count = int(round(16.5 * 512 * 1.03))
+    vin = np.concatenate([np.linspace(-1.03 * VREF, 0, int(1.2 * count)), np.linspace(0, 1.03 * VREF, count)])
+    text = record_text(realistic(2.005, 1.995).decisions(vin, seed=11))
+    with pytest.raises(TrimError, match="not even"):
+        trim(text)
+
+
+def test_sine_record_fails():
+    count = 20000
+    vin = 1.03 * VREF * np.sin(2 * np.pi * 37 * np.arange(count) / count)
+    with pytest.raises(TrimError, match="not even"):
+        trim(record_text(realistic(2.005, 1.995).decisions(vin, seed=11)))
 
 
 def test_sparse_ramp_fails():

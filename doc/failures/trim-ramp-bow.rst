@@ -9,3 +9,7 @@ boundaries. The solver now removes a cubic in rank before it measures the
 residual. A bow of up to 10 LSB then costs under 0.003%, and over 60 seeded
 synthetic dies (gains 1.98 to 2.02, thresholds off by up to 50 mV, 0.2 mV of
 noise, 16 conversions a code) the largest gain error is 0.0064%.
+
+The test test_bowed_ramp_keeps_the_words (tests/test_trim.py) holds the words of
+ramps bowed by 1, 5 and 10 LSB (and by -10 LSB) within 0.01% of those of the
+straight ramp, and a solver that removes only a line fails it at every bow.
