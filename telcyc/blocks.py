@@ -517,8 +517,9 @@ AMPLIFY_WINDOW_NS = 58.5
 
 
 # run_ngspice stops at errors; these mark an analysis that gave up or ran on a doubtful
-# source, after which the echoed vectors would belong to an earlier analysis.
-DOUBTFUL = re.compile(r"(?mi)^.*(aborted|without convergence|warning).*$")
+# source, after which the echoed vectors would belong to an earlier analysis, and a run
+# that missed the start-up file.
+DOUBTFUL = re.compile(r"(?mi)^.*(aborted|without convergence|warning|no compatibility mode).*$")
 
 
 def run_deck(deck, workdir, name):
@@ -623,9 +624,15 @@ def block_runs(setting):
     for stale in list(workdir.glob("loop_*.dat")) + list(workdir.glob("noise_*.dat")):
         stale.unlink()
     before = child_cpu_seconds()
+
+    # Each deck runs in a folder of its own, because run_ngspice rewrites .spiceinit where
+    # it runs, and an ngspice that starts meanwhile reads it empty and runs without hsa
+    # compatibility (the OTA gain then reads 2 dB low at tt).
+    apart = workdir / "comparator"
+    apart.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(run_deck, blocks_deck(setting), workdir, "model_blocks")
-        comparator = pool.submit(run_deck, comparator_deck(setting), workdir, "model_comparator")
+        comparator = pool.submit(run_deck, comparator_deck(setting), apart, "model_comparator")
         blocks_log = blocks.result()
         comparator_log = comparator.result()
     cpu = child_cpu_seconds() - before

@@ -11,7 +11,7 @@ import pytest
 from telcyc.bench import SimulationError
 from telcyc.corners import ROOT
 from telcyc.measure import MeasurementError
-from telcyc.blocks import expect, loop_run, parameters_from_runs, read_tagged
+from telcyc.blocks import DOUBTFUL, expect, loop_run, parameters_from_runs, read_tagged
 from telcyc.model import DcInputs, Ramp, read_record, run_model
 from telcyc.model_params import (
     ModelError, ModelParameters, at_frequency, capacitance, check_levels, crossover, divider_parasitic, gain_db,
@@ -205,6 +205,12 @@ def test_read_tagged_and_expect():
         read_tagged("model: level a_plus 1 0.5 0\nmodel: level a_plus 1 0.5 0\n", "level")
     with pytest.raises(SimulationError):
         read_tagged("model: level a_plus 1 x 0\n", "level")
+
+
+def test_doubtful_runs_are_caught():
+    assert DOUBTFUL.search("Note: No compatibility mode selected!")
+    assert DOUBTFUL.search("Warning: singular matrix")
+    assert not DOUBTFUL.search("Note: Compatibility modes selected: hs a\nmodel: done blocks 1")
 
 
 # Synthetic injection runs of a known stage: Cs = Cf = 500 fF, 47 fF on the summing
