@@ -30,7 +30,7 @@ module telcyc_model (
     // Parameters
     // -------------------------------------------------------------------------
 
-    localparam int SCALARS = 26;
+    localparam int SCALARS = 30;
     localparam int MIN_TABLE = 2;
 
     string names [SCALARS];
@@ -39,8 +39,14 @@ module telcyc_model (
     real   table_vout [$];
     real   table_gain [$];
 
-    // capacitors of each path and the OTA's input, farad
-    real cs_a, cf_a, cp_a, cs_b, cf_b, cp_b, cin;
+    // capacitors of path A (index 0) and path B (index 1) and the OTA's input, farad;
+    // cross_s and cross_f couple the other path's Cs and Cf plates onto the top plates
+    real cs [2];
+    real cf [2];
+    real cp [2];
+    real cross_s [2];
+    real cross_f [2];
+    real cin;
 
     // OTA
     real offset, swing_pos, swing_neg;
@@ -81,6 +87,7 @@ module telcyc_model (
 
         names = '{"reference_v",
                   "cs_a_ff", "cf_a_ff", "cp_a_ff", "cs_b_ff", "cf_b_ff", "cp_b_ff",
+                  "cross_a_s_ff", "cross_a_f_ff", "cross_b_s_ff", "cross_b_f_ff",
                   "ota_input_ff", "ota_offset_uv", "ota_swing_pos_v", "ota_swing_neg_v",
                   "tau_amplify_a_ns", "tau_amplify_b_ns", "tau_hold_ns", "amplify_window_ns",
                   "ref_a_plus_v", "ref_a_zero_v", "ref_a_minus_v",
@@ -214,37 +221,64 @@ module telcyc_model (
     // Charge transfer
     // -------------------------------------------------------------------------
 
-    // Both capacitors sampled vx with the top plates at vrefn. In amplify, Cs goes to the
-    // reference level and Cf closes the loop. Cp is the path's own summing-node parasitic
-    // and Cin the OTA's input:
-    //   -(Cs + Cf) vx = (Cs + Cf + Cp + Cin) vs - Cs vdac - Cf vout,   vs = summing_node(vout)
-    // The fixed point contracts by about (Cs + Cf + Cp + Cin) / (Cf A), so two passes are plenty.
-    function automatic real amplify(real cs, real cf, real cp, real vx, real vdac);
+    // Both capacitors sampled vx with the top plates at vrefn, while the other path's Cs
+    // and Cf plates stood at other_s and other_f. In amplify, Cs goes to the reference
+    // level, Cf closes the loop and the other path samples the output, so its plates move
+    // to vout. Cp is the path's own summing-node parasitic and Cin the OTA's input:
+    //   Ct vs = Cs (vdac - vx) + Cf (vout - vx) + Xs (vout - other_s) + Xf (vout - other_f)
+    // with Ct the whole top-plate capacitance and vs = summing_node(vout). The fixed point
+    // contracts by about Ct / (Cf A), so two passes are plenty.
+    real plate_s [2];
+    real plate_f [2];
+    real other_s [2];
+    real other_f [2];
+
+    // top-plate capacitance, without and with the OTA's input
+    function automatic real plates(int path);
+        return cs[path] + cf[path] + cp[path] + cross_s[path] + cross_f[path];
+    endfunction
+
+    function automatic real total(int path);
+        return plates(path) + cin;
+    endfunction
+
+    function automatic real feedback(int path);
+        return cf[path] + cross_s[path] + cross_f[path];
+    endfunction
+
+    function automatic real amplify(int path, real vx, real vdac);
         real charge;
         real vout;
-        charge = (cs + cf) * vx - cs * vdac;
-        vout = charge / cf;
+        charge = (cs[path] + cf[path]) * vx - cs[path] * vdac
+                 + cross_s[path] * other_s[path] + cross_f[path] * other_f[path];
+        vout = charge / feedback(path);
         repeat (2)
-            vout = (charge + (cs + cf + cp + cin) * summing_node(vout)) / cf;
+            vout = (charge + total(path) * summing_node(vout)) / feedback(path);
         return vout;
     endfunction
 
-    // hold: Cs and Cf both in feedback
-    function automatic real hold(real cs, real cf, real cp, real vx);
+    // hold: Cs and Cf both in feedback, and the other path's plates float where they were
+    function automatic real hold(int path, real vx);
         real vout;
         vout = vx;
         repeat (2)
-            vout = ((cs + cf) * vx + (cs + cf + cp + cin) * summing_node(vout)) / (cs + cf);
+            vout = ((cs[path] + cf[path]) * vx + total(path) * summing_node(vout)) / (cs[path] + cf[path]);
         return vout;
     endfunction
+
+    // the top plates open: the other path's plates as they stand then
+    task automatic open_top(int path);
+        other_s[path] = plate_s[1 - path];
+        other_f[path] = plate_f[1 - path];
+    endtask
 
     function automatic real settle(real start, real settled, real tau);
         return settled + (start - settled) * $exp(-window / tau);
     endfunction
 
-    function automatic real reference_level(bit path_b, int decision, real vref);
+    function automatic real reference_level(int path, int decision, real vref);
         real level;
-        if (path_b)
+        if (path == 1)
             level = level_b[1 - decision];
         else
             level = level_a[1 - decision];
@@ -287,12 +321,11 @@ module telcyc_model (
         read_parameters(path);
 
         reference     = value_of("reference_v");
-        cs_a          = value_of("cs_a_ff") * FEMTO;
-        cf_a          = value_of("cf_a_ff") * FEMTO;
-        cp_a          = value_of("cp_a_ff") * FEMTO;
-        cs_b          = value_of("cs_b_ff") * FEMTO;
-        cf_b          = value_of("cf_b_ff") * FEMTO;
-        cp_b          = value_of("cp_b_ff") * FEMTO;
+        cs            = '{value_of("cs_a_ff") * FEMTO, value_of("cs_b_ff") * FEMTO};
+        cf            = '{value_of("cf_a_ff") * FEMTO, value_of("cf_b_ff") * FEMTO};
+        cp            = '{value_of("cp_a_ff") * FEMTO, value_of("cp_b_ff") * FEMTO};
+        cross_s       = '{value_of("cross_a_s_ff") * FEMTO, value_of("cross_b_s_ff") * FEMTO};
+        cross_f       = '{value_of("cross_a_f_ff") * FEMTO, value_of("cross_b_f_ff") * FEMTO};
         cin           = value_of("ota_input_ff") * FEMTO;
         offset        = value_of("ota_offset_uv") * MICRO;
         swing_pos     = value_of("ota_swing_pos_v");
@@ -309,9 +342,12 @@ module telcyc_model (
         noise_ota     = value_of("noise_ota_uv") * MICRO;
         decision_delay = value_of("decision_delay_ns");
 
-        if (reference <= 0.0 || cf_a <= 0.0 || cf_b <= 0.0 || cs_a < 0.0 || cs_b < 0.0
-            || cp_a < 0.0 || cp_b < 0.0 || cin < 0.0)
+        if (reference <= 0.0 || cf[0] <= 0.0 || cf[1] <= 0.0 || cs[0] < 0.0 || cs[1] < 0.0
+            || cp[0] < 0.0 || cp[1] < 0.0 || cin < 0.0)
             $fatal(1, "telcyc_model: reference and capacitors must be positive");
+        for (int path = 0; path < 2; path++)
+            if (feedback(path) <= 0.0 || total(path) <= 0.0)
+                $fatal(1, "telcyc_model: the cross-path coupling outweighs Cf");
         if (tau_amplify_a <= 0.0 || tau_amplify_b <= 0.0 || tau_hold <= 0.0 || window <= 0.0)
             $fatal(1, "telcyc_model: time constants and window must be positive");
         if (swing_pos <= 0.0 || swing_neg >= 0.0 || threshold_hi <= threshold_lo)
@@ -329,14 +365,20 @@ module telcyc_model (
     // -------------------------------------------------------------------------
 
     phase_t phase = IDLE;
-    real    sample_a = 0.0;
-    real    sample_b = 0.0;
+    real    sample [2];
     real    vout = 0.0;
     int     decision = 0;
 
     initial begin
         dec_hi = 1'b0;
         dec_lo = 1'b0;
+        for (int path = 0; path < 2; path++) begin
+            sample[path] = 0.0;
+            plate_s[path] = 0.0;
+            plate_f[path] = 0.0;
+            other_s[path] = 0.0;
+            other_f[path] = 0.0;
+        end
     end
 
     function automatic phase_t phi1_phase();
@@ -375,17 +417,30 @@ module telcyc_model (
     task automatic advance(phase_t next);
         real vin;
         real vref;
+        real vdac;
         real settled;
+        int  path;
         vin  = vinp - vinn;
         vref = vrefp - vrefn;
 
         case (phase)
             TRACK: begin
-                sample_a = vin + gaussian(noise_sample);
-                sample_b = vin + gaussian(noise_sample);
+                for (int k = 0; k < 2; k++) begin
+                    sample[k] = vin + gaussian(noise_sample);
+                    plate_s[k] = vin;
+                    plate_f[k] = vin;
+                end
+                open_top(0);
+                open_top(1);
             end
-            AMPLIFY_A: sample_b = vout + gaussian(noise_sample);
-            AMPLIFY_B: sample_a = vout + gaussian(noise_sample);
+            AMPLIFY_A: begin
+                sample[1] = vout + gaussian(noise_sample);
+                open_top(1);
+            end
+            AMPLIFY_B: begin
+                sample[0] = vout + gaussian(noise_sample);
+                open_top(0);
+            end
             default: ;
         endcase
         decision = compare(vout, vref);
@@ -393,23 +448,25 @@ module telcyc_model (
         case (next)
             TRACK: vout = 0.0;
             HOLD_A: begin
-                settled = clip(hold(cs_a, cf_a, cp_a, sample_a));
-                vout = settle(vout, settled, tau_hold)
-                       + gaussian(noise_ota * (cs_a + cf_a + cp_a) / (cs_a + cf_a));
+                settled = clip(hold(0, sample[0]));
+                vout = clip(settle(vout, settled, tau_hold)
+                            + gaussian(noise_ota * plates(0) / (cs[0] + cf[0])));
+                plate_s[0] = vout;
+                plate_f[0] = vout;
             end
-            AMPLIFY_A: begin
-                settled = clip(amplify(cs_a, cf_a, cp_a, sample_a, reference_level(1'b0, decision, vref)));
-                vout = settle(vout, settled, tau_amplify_a)
-                       + gaussian(noise_ota * (cs_a + cf_a + cp_a) / cf_a);
-            end
-            AMPLIFY_B: begin
-                settled = clip(amplify(cs_b, cf_b, cp_b, sample_b, reference_level(1'b1, decision, vref)));
-                vout = settle(vout, settled, tau_amplify_b)
-                       + gaussian(noise_ota * (cs_b + cf_b + cp_b) / cf_b);
+            AMPLIFY_A, AMPLIFY_B: begin
+                path = (next == AMPLIFY_B) ? 1 : 0;
+                vdac = reference_level(path, decision, vref);
+                settled = clip(amplify(path, sample[path], vdac));
+                vout = clip(settle(vout, settled, path ? tau_amplify_b : tau_amplify_a)
+                            + gaussian(noise_ota * plates(path) / feedback(path)));
+                plate_s[path] = vdac;
+                plate_f[path] = vout;
+                plate_s[1 - path] = vout;
+                plate_f[1 - path] = vout;
             end
             default: ;
         endcase
-        vout = clip(vout);
         phase = next;
 
         dec_hi <= #(decision_delay) (decision == 1);

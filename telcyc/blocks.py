@@ -12,8 +12,8 @@ import numpy as np
 from telcyc.bench import SimulationError, child_cpu_seconds, levels, run_ngspice
 from telcyc.measure import MeasurementError
 from telcyc.model_params import (
-    DECISIONS, ModelParameters, at_frequency, capacitance, check_levels, crossover, divider_parasitic, gain_db,
-    integrated_noise, middlebrook, reference_level, time_constant,
+    DECISIONS, ModelParameters, at_frequency, capacitance, check_levels, coupling, crossover, differential,
+    divider_parasitic, gain_db, integrated_noise, middlebrook, reference_level, time_constant,
 )
 
 # ------------------------------------------------------------------------------
@@ -31,9 +31,10 @@ SWING_TARGET = 1.5
 NOISE_START = 1e4
 NOISE_STOP = 1e11
 
-# bottom plates of the array, each read at its own top plate
+# bottom plates of the array with their own top plates; each is read at all four tops
 PLATES = {"spa": "tpa", "fpa": "tpa", "sna": "tna", "fna": "tna",
           "spb": "tpb", "fpb": "tpb", "snb": "tnb", "fnb": "tnb"}
+TOPS = ["tpa", "tna", "tpb", "tnb"]
 
 PATH_LINES = ["top", "conn", "so", "sob", "fo", "fob", "rhi", "rhib", "rlo", "rlob", "rz", "rzb"]
 SHARED_LINES = {"trk": 0, "trkb": 1, "rst": 0, "rstb": 1, "rsti": 0, "strobe": 0,
@@ -216,13 +217,16 @@ def blocks_control(setting):
     vdd = setting.vdd
     lines = [".control", "set numdgt = 12"]
 
-    # array: each plate driven alone, its top plate's current read
-    for plate, top in PLATES.items():
+    # array: each plate driven alone, the current into every top plate read
+    for plate in PLATES:
         lines += [f"alter @vc_{plate}[acmag] = 1",
-                  f"ac lin 1 {ARRAY_FREQUENCY:g} {ARRAY_FREQUENCY:g}",
-                  f"let across = v(c_{plate}) - v(c_{top})"]
-        lines += echo("array", plate, ARRAY_FREQUENCY, f"real(vc_{top}#branch)", f"imag(vc_{top}#branch)",
-                      "real(across)", "imag(across)")
+                  f"ac lin 1 {ARRAY_FREQUENCY:g} {ARRAY_FREQUENCY:g}"]
+        values = []
+        for top in TOPS:
+            lines.append(f"let across_{top} = v(c_{plate}) - v(c_{top})")
+            values += [f"real(vc_{top}#branch)", f"imag(vc_{top}#branch)",
+                       f"real(across_{top})", f"imag(across_{top})"]
+        lines += echo("array", plate, ARRAY_FREQUENCY, *values)
         lines.append(f"alter @vc_{plate}[acmag] = 0")
 
     # reference levels with each decision held, residue at zero; the summing nodes of
@@ -536,14 +540,24 @@ def parameters_from_runs(workdir, blocks_log, comparator_log):
     figures = {}
     expect(read_tagged(blocks_log, "done"), ["blocks"], "done", 1)
 
-    # capacitors, mean of both sides
-    array = expect(read_tagged(blocks_log, "array"), list(PLATES), "array", 5)
-    farad = {}
-    for plate, (frequency, current_re, current_im, across_re, across_im) in array.items():
-        farad[plate] = capacitance(complex(current_re, current_im), complex(across_re, across_im), frequency)
-        figures[f"c_{plate}_ff"] = farad[plate] * 1e15
-    cs = {path: (farad[f"sp{path}"] + farad[f"sn{path}"]) / 2 for path in "ab"}
-    cf = {path: (farad[f"fp{path}"] + farad[f"fn{path}"]) / 2 for path in "ab"}
+    # capacitors: each plate onto every top plate, then the differential terms
+    array = expect(read_tagged(blocks_log, "array"), list(PLATES), "array", 1 + 4 * len(TOPS))
+    matrix = {}
+    for plate, (frequency, *readings) in array.items():
+        for index, top in enumerate(TOPS):
+            current_re, current_im, across_re, across_im = readings[4 * index:4 * index + 4]
+            read = capacitance if top == PLATES[plate] else coupling
+            matrix[(top, plate)] = read(complex(current_re, current_im), complex(across_re, across_im), frequency)
+        figures[f"c_{plate}_ff"] = matrix[(PLATES[plate], plate)] * 1e15
+    other = {"a": "b", "b": "a"}
+    tops = {path: (f"tp{path}", f"tn{path}") for path in "ab"}
+    pairs = {(kind, path): (f"{kind}p{path}", f"{kind}n{path}") for kind in "sf" for path in "ab"}
+    cs = {path: differential(matrix, tops[path], pairs[("s", path)]) for path in "ab"}
+    cf = {path: differential(matrix, tops[path], pairs[("f", path)]) for path in "ab"}
+    cross_s = {path: differential(matrix, tops[path], pairs[("s", other[path])]) for path in "ab"}
+    cross_f = {path: differential(matrix, tops[path], pairs[("f", other[path])]) for path in "ab"}
+    for path in "ab":
+        figures[f"cross_{path}_ff"] = (cross_s[path] + cross_f[path]) * 1e15
 
     # loops: time constants, the summing-node parasitic of each path and the OTA's input
     tau = {}
@@ -552,7 +566,9 @@ def parameters_from_runs(workdir, blocks_log, comparator_log):
         figures[f"crossover_{state}_mhz"] = crossover(run["frequency"], run["loop"]) / 1e6
         tau[state] = time_constant(figures[f"crossover_{state}_mhz"] * 1e6)
         figures[f"input_{state}_ff"] = run["input"] * 1e15
-    parasitic = {path: divider_parasitic(runs[f"amplify_{path}"]["ratio"], cf[path], cs[path]) for path in "ab"}
+    # in amplify the other path samples, so its plates join Cf on the output
+    parasitic = {path: divider_parasitic(runs[f"amplify_{path}"]["ratio"], cf[path] + cross_s[path] + cross_f[path],
+                                         cs[path]) for path in "ab"}
     hold = divider_parasitic(runs["hold_a"]["ratio"], cs["a"] + cf["a"], 0.0)
     figures["parasitic_hold_a_ff"] = hold * 1e15
     ota_input = runs["amplify_a"]["input"]
@@ -581,7 +597,8 @@ def parameters_from_runs(workdir, blocks_log, comparator_log):
     noise_gain = data[0, 1] / data[0, 3]
     figures["ota_output_noise_uv"] = output_rms * 1e6
     figures["ota_noise_gain"] = noise_gain
-    figures["model_noise_gain"] = (cs["a"] + cf["a"] + parasitic["a"]) / cf["a"]
+    feedback = cf["a"] + cross_s["a"] + cross_f["a"]
+    figures["model_noise_gain"] = (cs["a"] + feedback + parasitic["a"]) / feedback
     ota_noise = output_rms / noise_gain
     data = read_columns(workdir / "noise_sample.dat", 2)
     sample_noise = integrated_noise(data[:, 0], data[:, 1])
@@ -600,6 +617,8 @@ def parameters_from_runs(workdir, blocks_log, comparator_log):
         reference_v=VREFP - VREFN,
         cs_a_ff=cs["a"] * 1e15, cf_a_ff=cf["a"] * 1e15, cp_a_ff=parasitic["a"] * 1e15,
         cs_b_ff=cs["b"] * 1e15, cf_b_ff=cf["b"] * 1e15, cp_b_ff=parasitic["b"] * 1e15,
+        cross_a_s_ff=cross_s["a"] * 1e15, cross_a_f_ff=cross_f["a"] * 1e15,
+        cross_b_s_ff=cross_s["b"] * 1e15, cross_b_f_ff=cross_f["b"] * 1e15,
         ota_input_ff=ota_input * 1e15, ota_offset_uv=offset * 1e6, ota_swing_pos_v=swing_pos, ota_swing_neg_v=swing_neg,
         tau_amplify_a_ns=tau["amplify_a"] * 1e9, tau_amplify_b_ns=tau["amplify_b"] * 1e9,
         tau_hold_ns=tau["hold_a"] * 1e9, amplify_window_ns=AMPLIFY_WINDOW_NS,

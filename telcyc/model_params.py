@@ -11,6 +11,9 @@ import numpy as np
 from telcyc.measure import MeasurementError
 
 TABLE_NAMES = ("ota_vout_v", "ota_gain_db")
+
+# Two nets without a capacitor between them read a few 1e-22 F either way
+COUPLING_FLOOR = 1e-17
 DECISIONS = {"plus": 1, "zero": 0, "minus": -1}
 
 
@@ -32,6 +35,10 @@ class ModelParameters:
     cs_b_ff: float
     cf_b_ff: float
     cp_b_ff: float
+    cross_a_s_ff: float
+    cross_a_f_ff: float
+    cross_b_s_ff: float
+    cross_b_f_ff: float
     ota_input_ff: float
     ota_offset_uv: float
     ota_swing_pos_v: float
@@ -66,6 +73,7 @@ class ModelParameters:
             reference_v=0.6,
             cs_a_ff=(gain_a - 1) * feedback, cf_a_ff=feedback, cp_a_ff=0.0,
             cs_b_ff=(gain_b - 1) * feedback, cf_b_ff=feedback, cp_b_ff=0.0,
+            cross_a_s_ff=0.0, cross_a_f_ff=0.0, cross_b_s_ff=0.0, cross_b_f_ff=0.0,
             ota_input_ff=0.0, ota_offset_uv=0.0, ota_swing_pos_v=1.2, ota_swing_neg_v=-1.2,
             tau_amplify_a_ns=0.01, tau_amplify_b_ns=0.01, tau_hold_ns=0.01, amplify_window_ns=58.5,
             ref_a_plus_v=0.6, ref_a_zero_v=0.0, ref_a_minus_v=-0.6,
@@ -95,6 +103,11 @@ class ModelParameters:
             raise ModelError("ota_vout_v must rise from point to point")
         if min(self.cf_a_ff, self.cf_b_ff) <= 0:
             raise ModelError("Cf must be positive")
+        for path in "ab":
+            cf, cross_s, cross_f = (getattr(self, f"{name}_ff") for name in (f"cf_{path}", f"cross_{path}_s",
+                                                                            f"cross_{path}_f"))
+            if cf + cross_s + cross_f <= 0:
+                raise ModelError(f"the coupling onto path {path.upper()} outweighs its Cf")
         return self
 
     def write(self, path):
@@ -161,6 +174,32 @@ def capacitance(current, voltage, frequency):
     if value <= 0:
         raise MeasurementError(f"capacitance: {value:.4e} F is not positive; current and voltage disagree")
     return value
+
+
+def coupling(current, voltage, frequency):
+    """Capacitance between two nets that may have none: zero is kept, a clearly negative value refused."""
+    finite("coupling", current, voltage, frequency)
+    if voltage == 0 or frequency <= 0:
+        raise MeasurementError("coupling: no voltage across or no frequency")
+    value = (current / voltage).imag / (2 * math.pi * frequency)
+    if value < -COUPLING_FLOOR:
+        raise MeasurementError(f"coupling: {value:.4e} F is negative; current and voltage disagree")
+    return value
+
+
+def differential(matrix, top, plates):
+    """Capacitance from a pair of bottom plates onto a pair of top plates, both differential.
+
+    matrix[(top plate, bottom plate)] is the capacitance between the two (F), top is
+    (positive, negative) top plate and plates is (positive, negative) bottom plate.
+    Half of each side's own term, less the terms across the sides, keeps the charge
+    equations of the model in differential voltages.
+    """
+    (top_p, top_n), (plate_p, plate_n) = top, plates
+    terms = [matrix[(top_p, plate_p)], matrix[(top_p, plate_n)], matrix[(top_n, plate_p)], matrix[(top_n, plate_n)]]
+    finite("differential capacitance", *terms)
+    own_p, across_p, across_n, own_n = terms
+    return (own_p - across_p - across_n + own_n) / 2
 
 
 def reference_level(plate_p, plate_n):

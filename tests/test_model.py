@@ -14,8 +14,8 @@ from telcyc.measure import MeasurementError
 from telcyc.blocks import DOUBTFUL, expect, loop_run, parameters_from_runs, read_tagged
 from telcyc.model import DcInputs, Ramp, read_record, run_model
 from telcyc.model_params import (
-    ModelError, ModelParameters, at_frequency, capacitance, check_levels, crossover, divider_parasitic, gain_db,
-    integrated_noise, middlebrook, reference_level, time_constant,
+    ModelError, ModelParameters, at_frequency, capacitance, check_levels, coupling, crossover, differential,
+    divider_parasitic, gain_db, integrated_noise, middlebrook, reference_level, time_constant,
 )
 from telcyc.reconstruct import ideal_code, parse_raw, reconstruct_raw, stage_decisions
 
@@ -48,6 +48,28 @@ def test_capacitance_refuses_a_swapped_sign_and_bad_inputs():
         capacitance(1e-6j, 0.0, 1e6)
     with pytest.raises(MeasurementError):
         capacitance(1e-6j, 1.0, math.nan)
+
+
+def test_differential_capacitance_known_answer():
+    matrix = {("tp", "p"): 500e-15, ("tp", "n"): 0.03e-15, ("tn", "p"): 0.01e-15, ("tn", "n"): 502e-15}
+    assert differential(matrix, ("tp", "tn"), ("p", "n")) == pytest.approx(500.98e-15, rel=1e-12)
+    assert differential(matrix, ("tp", "tn"), ("n", "p")) == pytest.approx(-500.98e-15, rel=1e-12)
+    coupled = {("tp", "p"): 0.17e-15, ("tp", "n"): 0.07e-15, ("tn", "p"): 0.16e-15, ("tn", "n"): 0.17e-15}
+    assert differential(coupled, ("tp", "tn"), ("p", "n")) == pytest.approx(0.055e-15, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        differential({**coupled, ("tn", "n"): math.nan}, ("tp", "tn"), ("p", "n"))
+
+
+def test_coupling_keeps_zero_and_refuses_a_swapped_sign():
+    frequency = 1e6
+    current = 2j * math.pi * frequency * 0.17e-15
+    assert coupling(current, 1.0, frequency) == pytest.approx(0.17e-15, rel=1e-9)
+    assert coupling(2 * current, 1.0, frequency) == pytest.approx(0.34e-15, rel=1e-9)
+    assert coupling(0j, 1.0, frequency) == 0.0
+    with pytest.raises(MeasurementError):
+        coupling(-current, 1.0, frequency)
+    with pytest.raises(MeasurementError):
+        coupling(complex(math.nan, 0), 1.0, frequency)
 
 
 def test_divider_parasitic():
@@ -213,9 +235,20 @@ def test_doubtful_runs_are_caught():
     assert not DOUBTFUL.search("Note: Compatibility modes selected: hs a\nmodel: done blocks 1")
 
 
-# Synthetic injection runs of a known stage: Cs = Cf = 500 fF, 47 fF on the summing
-# node, 172 fF at the OTA's gates, and a single-pole loop.
-CS, CF, CP, CIN = 500e-15, 500e-15, 47e-15, 172e-15
+# Synthetic runs of a known stage. Each unit is 500 fF onto its own top plate, 0.02 fF onto
+# the other side's, and the other path's plates couple 0.17 fF onto the top plate of the
+# same side and 0.07 fF across, so Cs = Cf = 499.98 fF differential and each of the other
+# path's pairs couples 0.10 fF. The summing node carries 47 fF, the OTA's gates 172 fF,
+# and the loop has a single pole.
+CS, CF, CROSS, CP, CIN = 499.98e-15, 499.98e-15, 0.10e-15, 47e-15, 172e-15
+
+
+def array_capacitance(top, plate):
+    if top[1] == plate[1] and top[2] == plate[2]:
+        return 500e-15
+    if top[2] == plate[2]:
+        return 0.02e-15
+    return 0.17e-15 if top[1] == plate[1] else 0.07e-15
 
 
 def write_columns(path, frequency, vectors):
@@ -226,7 +259,7 @@ def write_columns(path, frequency, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def write_loop(folder, state, feedback=CF, other=CS, parasitic=CP, dc_gain=1000.0, pole=1e5):
+def write_loop(folder, state, feedback=CF + 2 * CROSS, other=CS, parasitic=CP, dc_gain=1000.0, pole=1e5):
     frequency = np.logspace(5, 10, 201)
     omega = 2 * np.pi * frequency
     ratio = feedback / (feedback + other + parasitic)
@@ -253,7 +286,7 @@ def write_loop(folder, state, feedback=CF, other=CS, parasitic=CP, dc_gain=1000.
 def test_loop_run_reads_parasitic_ratio_and_gate_capacitance(tmp_path):
     write_loop(tmp_path, "amplify_a")
     run = loop_run(tmp_path, "amplify_a")
-    assert divider_parasitic(run["ratio"], CF, CS) == pytest.approx(CP, rel=1e-6)
+    assert divider_parasitic(run["ratio"], CF + 2 * CROSS, CS) == pytest.approx(CP, rel=1e-6)
     assert run["input"] == pytest.approx(CIN, rel=1e-6)
     with pytest.raises(SimulationError):
         loop_run(tmp_path, "hold_a")
@@ -264,8 +297,11 @@ def synthetic_logs():
     frequency = 1e6
     lines = []
     for plate in ("spa", "fpa", "sna", "fna", "spb", "fpb", "snb", "fnb"):
-        current = 2j * math.pi * frequency * 500e-15 * (1 - 0.003j)
-        lines.append(f"model: array {plate} {frequency:g} {current.real:.12g} {current.imag:.12g} 1 -0.003")
+        readings = []
+        for top in ("tpa", "tna", "tpb", "tnb"):
+            current = 2j * math.pi * frequency * array_capacitance(top, plate) * (1 - 0.003j)
+            readings += [f"{current.real:.12g}", f"{current.imag:.12g}", "1", "-0.003"]
+        lines.append(f"model: array {plate} {frequency:g} {' '.join(readings)}")
     for path in "ab":
         lines += [f"model: level {path}_plus 1.0995 0.5005 2e-6",
                   f"model: level {path}_zero 0.8 0.8 2e-6",
@@ -299,9 +335,11 @@ def test_parameters_from_synthetic_runs(tmp_path):
     blocks, comparator = synthetic_logs()
     params, figures = parameters_from_runs(tmp_path, blocks, comparator)
 
-    cap = 500e-15 * 1e15
-    assert params.cs_a_ff == pytest.approx(cap, rel=1e-6)
-    assert params.cf_b_ff == pytest.approx(cap, rel=1e-6)
+    assert params.cs_a_ff == pytest.approx(CS * 1e15, rel=1e-9)
+    assert params.cf_b_ff == pytest.approx(CF * 1e15, rel=1e-9)
+    assert figures["c_spa_ff"] == pytest.approx(500.0, rel=1e-9)
+    for name in ("cross_a_s_ff", "cross_a_f_ff", "cross_b_s_ff", "cross_b_f_ff"):
+        assert getattr(params, name) == pytest.approx(CROSS * 1e15, rel=1e-6)
     assert params.cp_a_ff == pytest.approx(CP * 1e15, rel=1e-5)
     assert params.cp_b_ff == pytest.approx(CP * 1e15, rel=1e-5)
     assert params.ota_input_ff == pytest.approx(CIN * 1e15, rel=1e-5)
