@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from telcyc.bench import bench_parser, bench_setting, child_cpu_seconds, figure, run_bench  # noqa: E402
 from telcyc.macro import RESIDUE_OPTIONS, MacroRun, run_all  # noqa: E402
-from telcyc.netlist import scale_sampling_capacitors  # noqa: E402
+from telcyc.model_params import ModelParameters  # noqa: E402
+from telcyc.netlist import edited_gain, sampling_wiring, scale_sampling_capacitors  # noqa: E402
 from telcyc.production import die_parameters, noise_seed, trim_die  # noqa: E402
 from telcyc.residue import first_residue_errors, fit_paths, input_referred_lsb  # noqa: E402
 
@@ -23,11 +24,6 @@ INPUTS = [0.16465, -0.15762]
 
 # Known, unequal errors of the sampling capacitors, read by transistors and model alike
 EDIT = {"a": 1.01, "b": 0.994}
-
-
-def expected_gain(gain, factor):
-    """Path gain 1 + Cs/Cf after Cs is scaled by factor."""
-    return 1 + (gain - 1) * factor
 
 
 def main(argv):
@@ -72,14 +68,17 @@ def main(argv):
         else:
             print(f"{name} r1 not compared: path B has no fitted level for any frame's d1")
 
-    # The words must follow the known edit, so that a dead trim or exchanged words fail
+    # The words must follow the known edit, so that a dead trim or exchanged words fail.
+    # The edit widens the MIM units only, and Cs also holds the extracted plate wiring.
     moves = []
+    drawn = ModelParameters.read(dies["drawn"].test)
     for index, path in enumerate(("a", "b")):
-        want = expected_gain(words["drawn"][index], EDIT[path])
+        share = 1 - sampling_wiring(designs["drawn"].cells, path) / (getattr(drawn, f"cs_{path}_ff") * 1e-15)
+        want = edited_gain(words["drawn"][index], EDIT[path], share)
         move = (words["edited"][index] - want) / want * 100
         moves.append(abs(move))
-        print(f"path {path.upper()} edited by {(EDIT[path] - 1) * 100:+.1f}% of Cs: trim {words['edited'][index]:.6f}, "
-              f"expected {want:.6f}, off by {move:+.4f}%")
+        print(f"path {path.upper()} MIM units edited by {(EDIT[path] - 1) * 100:+.1f}%, {share * 100:.2f}% of Cs: "
+              f"trim {words['edited'][index]:.6f}, expected {want:.6f}, off by {move:+.4f}%")
 
     cpu = child_cpu_seconds() - started
     figure("word_error_pct", max(errors + moves))
