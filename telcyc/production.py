@@ -50,6 +50,10 @@ def die_parameters(setting, name="model"):
 
     At the test condition itself a single set serves both.
     """
+    # Under mismatch each device instance draws its own values, and the block decks hold
+    # instances of their own: the array alone, the stage and the sampling bench of the
+    # blocks deck, and the comparators of the comparator deck. One model sample therefore
+    # mixes several draws, and it is not the transistor die of the same seed.
     folder = Path(setting.workdir) / name
     jobs = [(replace(setting, workdir=folder / "corner"), folder / "corner" / "params.txt")]
     at_test = setting.vdd == 1.8 and setting.temp == 27
