@@ -11,10 +11,11 @@ import numpy as np
 from telcyc.measure import MeasurementError
 
 TABLE_NAMES = ("ota_vout_v", "ota_gain_db")
-
-# Two nets without a capacitor between them read a few 1e-22 F either way
-COUPLING_FLOOR = 1e-17
 DECISIONS = {"plus": 1, "zero": 0, "minus": -1}
+
+# Two nets without a capacitor between them read zero; a reading below minus this is
+# an error of sign, not a capacitor
+COUPLING_FLOOR = 1e-17
 
 
 class ModelError(ValueError):
