@@ -228,6 +228,8 @@ module telcyc_model (
     //   Ct vs = Cs (vdac - vx) + Cf (vout - vx) + Xs (vout - other_s) + Xf (vout - other_f)
     // with Ct the whole top-plate capacitance and vs = summing_node(vout). The fixed point
     // contracts by about Ct / (Cf A), so two passes are plenty.
+
+    // bottom plates now, and the other path's as each path's top plates opened
     real plate_s [2];
     real plate_f [2];
     real other_s [2];
