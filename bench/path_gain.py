@@ -46,7 +46,8 @@ def main(argv):
         levels = ", ".join(f"V({value:+d}) {fit.levels[value] * 1e3:+.3f} mV "
                            f"({input_referred_lsb(errors[value], before, VREF):+.3f} LSB)"
                            for value in sorted(fit.levels, reverse=True))
-        print(f"path {name}: gain {fit.gain:.6f}, fit {fit.rms * 1e6:.1f} uV rms, {levels}")
+        print(f"path {name}: gain {fit.gain:.6f}, fit {fit.rms * 1e6:.1f} uV rms, {levels}, "
+              f"{fit.carried * 1e6:+.1f} uV for each step of the other path's decision")
     first = first_residue_errors(frames, fit_b)
     if first.size:
         print("r1 against path A's copy of the input: " + ", ".join(f"{error * 1e3:+.3f} mV" for error in first))

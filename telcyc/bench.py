@@ -93,9 +93,20 @@ ERROR_PATTERNS = re.compile(r"(?mi)^(error\b|.*\berror:|.*fatal|.*timestep too s
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\nset numdgt=12\n"
 
 
+def write_spiceinit(workdir):
+    """The run folder's .spiceinit, replaced in one step and only when it differs, because
+    runs that share a folder would otherwise read it half written."""
+    path = Path(workdir) / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    staged = path.with_name(f".spiceinit.{os.getpid()}")
+    staged.write_text(SPICEINIT)
+    os.replace(staged, path)
+
+
 def run_ngspice(deck, workdir, name, timeout=3600):
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(workdir)
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)

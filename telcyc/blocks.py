@@ -644,9 +644,7 @@ def block_runs(setting):
         stale.unlink()
     before = child_cpu_seconds()
 
-    # Each deck runs in a folder of its own, because run_ngspice rewrites .spiceinit where
-    # it runs, and an ngspice that starts meanwhile reads it empty and runs without hsa
-    # compatibility (the OTA gain then reads 2 dB low at tt).
+    # each deck in a folder of its own
     apart = workdir / "comparator"
     apart.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:

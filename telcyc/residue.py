@@ -21,6 +21,7 @@ class PathFit:
     gain: float
     levels: dict
     rms: float
+    carried: float = 0.0
 
     @property
     def offset(self):
@@ -36,20 +37,27 @@ class PathFit:
 
 
 def fit_path(pairs):
-    """Fit r_k = G r_k-1 + V(d_k) over (r_k-1, d_k, r_k) of one path.
+    """Fit r_k = G r_k-1 + V(d_k) + c d_k-1 over (r_k-1, d_k, r_k, d_k-1) of one path.
 
     Each decision value gets its own level V(d), because the three reference
     connections of a stage inject unequal charge. G is the capacitor ratio that
-    the weight word carries; the levels are not corrected by the words.
+    the weight word carries; the levels are not corrected by the words. c is the
+    charge that the other path's plates carry over from its own decision d_k-1,
+    when they move from their references to the OTA output to sample r_k; a
+    record whose d_k-1 never varies fits without it.
     """
     if len(pairs) < 4:
         raise ResidueError(f"{len(pairs)} residues are too few for a fit")
-    previous, decision, residue = (np.array(column, dtype=float) for column in zip(*pairs))
+    if any(len(pair) != 4 for pair in pairs):
+        raise ResidueError("each residue needs its previous residue, both decisions and itself")
+    previous, decision, residue, carried = (np.array(column, dtype=float) for column in zip(*pairs))
     if not (np.all(np.isfinite(previous)) and np.all(np.isfinite(residue))):
         raise ResidueError("a residue is not a number")
 
     values = sorted(set(int(value) for value in decision))
     columns = [previous] + [(decision == value).astype(float) for value in values]
+    if np.ptp(carried) > 0:
+        columns.append(carried)
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix) < len(columns):
         raise ResidueError("residues do not span enough levels for a fit; add inputs")
@@ -59,12 +67,14 @@ def fit_path(pairs):
     if rms > FIT_LIMIT:
         raise ResidueError(f"residue fit leaves {rms * 1e3:.2f} mV rms; the record is not a clean stage")
 
-    levels = {value: float(level) for value, level in zip(values, solution[1:])}
-    return PathFit(float(solution[0]), levels, rms)
+    levels = {value: float(level) for value, level in zip(values, solution[1:1 + len(values)])}
+    coupling = float(solution[-1]) if len(columns) > 1 + len(values) else 0.0
+    return PathFit(float(solution[0]), levels, rms, coupling)
 
 
 def path_pairs(frames):
-    """Split (residues r0..r11, decisions d1..d12) frames into path A and path B triples.
+    """Split (residues r0..r11, decisions d1..d12) frames into path A and path B records of
+    (r_k-1, d_k, r_k, d_k-1).
 
     r1 is left out: path B forms it from its own input sample, while r0 is path A's
     copy of the input, and the two differ by the paths' sampling offsets.
@@ -76,8 +86,8 @@ def path_pairs(frames):
             raise ResidueError(f"a frame holds {len(residues)} residues, expected {DECISIONS}")
         check_decisions(decisions)
         for stage in range(2, DECISIONS):
-            triple = (residues[stage - 1], decisions[stage - 1], residues[stage])
-            (path_b if stage % 2 else path_a).append(triple)
+            record = (residues[stage - 1], decisions[stage - 1], residues[stage], decisions[stage - 2])
+            (path_b if stage % 2 else path_a).append(record)
     return path_a, path_b
 
 

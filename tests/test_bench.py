@@ -34,3 +34,17 @@ def test_error_patterns_catch_aborted_analyses():
                  "Warning: Too many iterations without convergence", "ngspice.c: simulation(s) aborted"]:
         assert ERROR_PATTERNS.search(f"Circuit: deck\n{line}\nDone\n"), line
     assert not ERROR_PATTERNS.search("Circuit: deck\nNote: no errors\ngain_min_db = 92.6\n")
+
+
+def test_spiceinit_is_written_once_and_kept(tmp_path):
+    from telcyc.bench import SPICEINIT, write_spiceinit
+    write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert path.read_text() == SPICEINIT
+    stamp = path.stat().st_mtime_ns
+    write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == stamp
+    path.write_text("")
+    write_spiceinit(tmp_path)
+    assert path.read_text() == SPICEINIT
+    assert [entry.name for entry in tmp_path.iterdir()] == [".spiceinit"]

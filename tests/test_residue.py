@@ -14,10 +14,11 @@ VREF = 0.6
 
 
 def stage_frame(vin, gain_a, gain_b, offset_a=0.0, offset_b=0.0, noise=0.0, seed=1, skew=None,
-                hold_offset=0.0):
+                hold_offset=0.0, carry=0.0):
     """Residues r0..r11 and decisions d1..d12 of a stage with known paths.
 
     r0 is path A's held copy of the input, off by hold_offset; path B amplifies its own.
+    Each residue from r2 on also carries carry times the other path's decision before.
     """
     generator = np.random.default_rng(seed)
     residues = [vin + hold_offset]
@@ -31,6 +32,8 @@ def stage_frame(vin, gain_a, gain_b, offset_a=0.0, offset_b=0.0, noise=0.0, seed
         gain, offset = (gain_b, offset_b) if stage % 2 else (gain_a, offset_a)
         residue = gain * level - decision * (gain - 1) * VREF + offset + noise * generator.normal()
         residue += (skew or {}).get(decision, 0.0)
+        if stage > 1:
+            residue += carry * decisions[-2]
         residues.append(residue)
     return residues, decisions
 
@@ -153,3 +156,20 @@ def test_first_residue_skips_a_decision_path_b_never_took():
     kept = [frame for frame in frames if frame[1][0] in fit_b.levels]
     assert len(errors) == len(kept) < len(frames)
     assert errors == pytest.approx(-1.997 * 3e-4, abs=1e-9)
+
+
+def test_fit_takes_the_other_paths_decision_apart():
+    frames = [stage_frame(vin, 2.001, 1.999, 1e-3, -1e-3, carry=65e-6) for vin in INPUTS]
+    fit_a, fit_b = fit_paths(frames)
+    assert fit_a.gain == pytest.approx(2.001, abs=1e-9)
+    assert fit_b.gain == pytest.approx(1.999, abs=1e-9)
+    assert fit_a.carried == pytest.approx(65e-6, abs=1e-12)
+    assert fit_b.carried == pytest.approx(65e-6, abs=1e-12)
+    assert fit_a.rms < 1e-9
+
+
+def test_fit_without_a_carried_term_reads_none():
+    frames = [stage_frame(vin, 2.001, 1.999) for vin in INPUTS]
+    fit_a, _ = fit_paths(frames)
+    assert fit_a.carried == pytest.approx(0.0, abs=1e-12)
+    assert fit_a.gain == pytest.approx(2.001, abs=1e-9)
