@@ -22,5 +22,4 @@ for bit. Which block runs of earlier CI runs were hit is not known.
 
 run_ngspice itself now writes .spiceinit only when the file differs, and then in one
 step (a staged copy renamed over it), so no run anywhere can read it half written
-(test_spiceinit_is_written_once_and_kept). The macro runs that run side by side in one
-folder, such as the two runs of the convert bench, were exposed to the same hazard.
+(test_spiceinit_is_written_once_and_kept).
