@@ -406,9 +406,10 @@ end
 * Tracking without gaps
 * ------------------------------------------------------------------------------
 
-* trk, rst and rsti stay high and trkb low from the h12 late rise to the end
-* of h15, through the three gaps inside tracking
-let ia = floor((t0 + 5n)/dt)
+* trk, rst and rsti stay high and trkb low from the h12 late rise, at most
+* 7 ns after the edge at the slow corners, to the end of h15, through the
+* three gaps inside tracking
+let ia = floor((t0 + 10n)/dt)
 let ib = floor((t0 + 2*per - 1n)/dt)
 let track_breaks = 0
 foreach n trk rst rsti

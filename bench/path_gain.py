@@ -17,11 +17,11 @@ from telcyc.residue import first_residue_errors, fit_paths, input_referred_lsb, 
 
 VREF = 0.6
 
-# Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, and near both ends of
-# full scale, each at a code centre. Each path takes all three decisions for any thresholds
-# from 125 to 190 mV, so that its gain and its three levels can be fitted; a die whose
-# thresholds lie further out fits fewer levels.
-INPUTS = [0.16465, -0.15762, 0.44004, -0.43887]
+# Near +Vref/4 and -Vref/4, where comparator and OTA offsets move d1, each at a code centre.
+# Each path takes all three decisions for any thresholds from 125 to 190 mV, so that its gain
+# and its three levels can be fitted; a die whose thresholds lie further out fits fewer levels.
+# Fits on any two of eight inputs agree within 0.003% (the tolerance note, section 6).
+INPUTS = [0.16465, -0.15762]
 
 def main(argv):
     parser = bench_parser("Path gains, reference levels and DC codes of one die.", "path_gain")
