@@ -5,19 +5,42 @@
 .subckt comparator inp inn refp refn strobe q vdda vssa
 
 * ------------------------------------------------------------------------------
+* Gate isolation
+* ------------------------------------------------------------------------------
+
+* Every gate of the four input devices sits behind the same 10 kohm and
+* 0.2 pF, whether it comes from the OTA output or from the ladder. A strobe
+* then pulls the same charge from all four, so the comparator's own kick moves
+* both pairs alike, and the kicks that reach the OTA output after the strobe
+* (the late-phase switches, the other comparator) come through a 2.8 ns time
+* constant.
+xrip  inp   gp    vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
+xrin  inn   gn    vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
+xrrp  refp  grp   vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
+xrrn  refn  grn   vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
+* 10 x 10 um, so that a strobe's kick moves the gates by a few mV only
+xcip  gp    vssa  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcin  gn    vssa  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrp  grp   vssa  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrn  grn   vssa  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ------------------------------------------------------------------------------
 * Input pairs
 * ------------------------------------------------------------------------------
 
 * The signal pair and the threshold pair share the tail, so the left branch
-* wins when (inp - inn) > (refp - refn).
-* gm/ID 15 at 0.6 V, L 0.5 (gmid_nfet_01v8_lvt_tt); W*L 4 um2 gives 2.7 mV sigma each
-xinp  dl    inp   tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xrfn  dl    refn  tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xinn  dr    inn   tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xrfp  dr    refp  tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+* wins when (inp - inn) > (refp - refn) at equal common modes. A signal common
+* mode below the ladder's moves both thresholds outward, by 1.2 mV a mV at
+* ss_cold with 8/0.5 um inputs on a 4 um tail. L 1 lowers VT by 40 mV there
+* (gmid_nfet_01v8_lvt_ss_cold), and twice the tail width raises the overdrive,
+* which brings it to 0.7 mV a mV. W*L 8 um2 gives 1.9 mV sigma each.
+xinp  dl    gp    tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xrfn  dl    grn   tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xinn  dr    gn    tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xrfp  dr    grp   tail  vssa  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* switched tail
-xtail tail  strobe vssa vssa  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* switched tail, twice the input width for the overdrive above
+xtail tail  strobe vssa vssa  sky130_fd_pr__nfet_01v8     w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
