@@ -1,13 +1,17 @@
 comparator testbench
 * ==============================================================================
-* comparator.sp: sub-ADC thresholds from slow input ramps
+* comparator.sp: sub-ADC thresholds from successive approximation
 * ==============================================================================
 
 .include ../spice/clock_gen.spice
 
-* ramps of n strobes, step apart, from fhi and from -flo (set by the control section)
-.param per=62.5n t0=40n n=32 step=4m fhi=88m flo=88m
-.csparam per={per} t0={t0}
+* Decision k is taken on clock edge k + 3, at t0 + k*half. Decisions 0 to 9
+* are xcmp_hi's and 10 to 19 xcmp_lo's.
+.param half=62.5n t0={20.25n+3*half} vh={vdd/2}
+.csparam half={half} t0={t0}
+
+* OTA output common mode at a decision
+.param vcmo=0.78
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -24,34 +28,53 @@ vrefn  vrefn_s  0      0.5
 rrefn  vrefn_s  vrefn  50
 
 * ------------------------------------------------------------------------------
-* Strobe and gap
+* Clock generator
 * ------------------------------------------------------------------------------
 
-* One strobe a half period, shaped as clock_gen makes it at tt: strobe high
-* for 4 ns, gap from 0.7 to 2.9 ns after the strobe rises. The strobe driver
-* inverts, so its input pulses low.
-vstb   stb_s    0      pulse({vdd} 0 {t0-0.25n} 0.5n 0.5n 3.5n {per})
-rstb   stb_s    stb    1k
-vgn    gn_s     0      pulse(0 {vdd} {t0+0.45n} 0.5n 0.5n 1.7n {per})
-rgn    gn_s     gn     1k
+* 8 MHz at 50% duty, as in the conversions, with the enables low: the phases,
+* gaps, strobes and decision latches run on the clock alone, with the delays
+* of the bench's own corner.
+vclk   clk_s    0      pulse(0 {vdd} 20n 0.5n 0.5n {half-0.5n} {2*half})
+rclk   clk_s    clk    1k
+ven    en_s     0      0
+ren    en_s     en     1k
 
-xdrv   stb      strobe vddd   0      clock_gen_buf3
-xgnb   gn       gnb    vddd   0      clock_gen_inv wn=1 wp=2
+xclk   clk en en en en en qhi qlo
++      p1 p1b p2 p2b rst rstb rsti strobe dec_hi dec_lo trk trkb
++      top_a conn_a so_a sob_a fo_a fob_a rhi_a rhib_a rlo_a rlob_a rz_a rzb_a
++      top_b conn_b so_b sob_b fo_b fob_b rhi_b rhib_b rlo_b rlob_b rz_b rzb_b
++      vddd 0 clock_gen
+
+* ------------------------------------------------------------------------------
+* Successive approximation
+* ------------------------------------------------------------------------------
+
+* Each comparator's input starts at 150 mV and moves after each of its first
+* eight decisions by 32 mV, 16 mV and so on down to 0.25 mV, toward its
+* threshold (acc_hi, acc_lo). Its last two decisions retest the result 1 mV
+* above and below it. The moves fall 15 to 25 ns after each edge, while the
+* decision latches hold, and 1e-4 charges 1 pF by one volt in the 10 ns window.
+bk     kk       0      v = floor((time - {t0} + {half/2})/{half})
+vwin   win      0      pulse(0 1 {t0+15n} 0.1n 0.1n 10n {half})
+vinit  init     0      0.15
+racch  init     acc_hi 1T
+cacch  acc_hi   0      1p
+raccl  init     acc_lo 1T
+caccl  acc_lo   0      1p
+bacch  0        acc_hi i = (v(kk) >= 0)*(v(kk) < 8)*v(win)*1e-4*0.032*pow(0.5, v(kk))
++                          *(v(xclk.dh) > {vh} ? -1 : 1)
+baccl  0        acc_lo i = (v(kk) >= 10)*(v(kk) < 18)*v(win)*1e-4*0.032*pow(0.5, v(kk) - 10)
++                          *(v(xclk.dl) > {vh} ? -1 : 1)
+bver   ver      0      v = (v(kk) >= 8)*(v(kk) < 10 || v(kk) >= 18)*0.001
++                          *(1 - 2*(v(kk) - 2*floor(v(kk)/2)))
+bdin   din      0      v = v(kk) < 10 ? v(acc_hi) + v(ver) : -(v(acc_lo) + v(ver))
 
 * ------------------------------------------------------------------------------
 * OTA outputs
 * ------------------------------------------------------------------------------
 
-* Strobe k sees a differential input of fhi + k*step, and strobe n + k sees
-* -(flo + k*step). The jump between the ramps lies half a period from both
-* neighbouring strobes.
-.param ta={t0-per/2} tb={t0+(n-0.5)*per} tc={t0+(2*n-0.5)*per}
-.param vha={fhi-step/2} vhb={fhi+(n-0.5)*step}
-.param vla={flo-step/2} vlb={flo+(n-0.5)*step}
-voutp  outp_s   0      pwl(0 {0.8+vha/2} {ta} {0.8+vha/2} {tb} {0.8+vhb/2}
-+                          {tb+1n} {0.8-vla/2} {tc} {0.8-vlb/2})
-voutn  outn_s   0      pwl(0 {0.8-vha/2} {ta} {0.8-vha/2} {tb} {0.8-vhb/2}
-+                          {tb+1n} {0.8+vla/2} {tc} {0.8+vlb/2})
+boutp  outp_s   0      v = {vcmo} + v(din)/2
+boutn  outn_s   0      v = {vcmo} - v(din)/2
 
 * 1.5 pF of amplify load. Through 1 kohm it recovers from a strobe's kick
 * in 1.5 ns, about as fast as the closed loop, which crosses over near 180 MHz.
@@ -59,6 +82,17 @@ routp  outp_s   outp   1k
 coutp  outp     0      1.5p
 routn  outn_s   outn   1k
 coutn  outn     0      1.5p
+
+* In the macro the output common mode sits at 0.78 to 0.81 V at a decision,
+* by corner, and falls by 100 to 160 mV within 0.8 ns of the strobe, most of
+* it when the amplifying path's switches open on the late phase. vcmo takes
+* the lowest level, and the late phases couple the fall onto both outputs
+* (130 fF to 1.76 pF, 120 mV at 1.62 V and 146 mV at 1.98 V); the next phase's
+* rise undoes it.
+ckpp   p1       outp   130f
+ckpn   p1       outn   130f
+ckqp   p2       outp   130f
+ckqn   p2       outn   130f
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -68,103 +102,73 @@ xlad     vrefp vrefn vthp vcm vthn 0 ref_ladder
 xcmp_hi  outp outn vthp vthn strobe qhi vdda 0 comparator
 xcmp_lo  outn outp vthp vthn strobe qlo vdda 0 comparator
 
-* decision latches of clock_gen
-xldh   qhi      gn     gnb    dh     dhb    vddd   0    clock_gen_latch
-xldl   qlo      gn     gnb    dl     dlb    vddd   0    clock_gen_latch
-
 * clock_gen to the stage, about 150 um a line
 cwstb  strobe   0      15f
 cwqhi  qhi      0      15f
 cwqlo  qlo      0      15f
+cwp1   p1       0      15f
+cwp2   p2       0      15f
 
 * ------------------------------------------------------------------------------
 * Thresholds
 * ------------------------------------------------------------------------------
 
-* A coarse pass in 4 mV steps from 88 to 212 mV of either sign, then a fine
-* pass in 0.5 mV steps over the coarse step that tripped, 1 mV wider on each
-* side. Each ramp must read a run of zeros and then a run of ones while the
-* other comparator reads zero. Anything else, or a threshold beyond the
-* coarse ramp, gives an error of 999 mV.
+* The input of a decision is read 1 ns before its edge, and the decision 20 ns
+* after it. A threshold lies half way between the largest input that read 0
+* and the smallest that read 1. Each comparator must read both, every input
+* that read 0 must lie below every input that read 1, and the other comparator
+* must read 0 throughout; anything else gives an error of 999 mV.
 .control
-save v(outp) v(outn) v(dh) v(dl)
-set steps = 32
-set step = 4m
-set start_hi = 88m
-set start_lo = 88m
-set ok_hi = 1
-set ok_lo = 1
+save v(outp) v(outn) v(xclk.dh) v(xclk.dl)
+let tstop = t0 + 20*half
+tran 1n $&tstop 0 5n
+linearize
 
-foreach pass 1 2
-  alterparam n = $steps
-  alterparam step = $step
-  alterparam fhi = $start_hi
-  alterparam flo = $start_lo
-  reset
-  let tstop = t0 + (2*$steps - 0.25)*per
-  tran 1n $&tstop 0 5n
-  linearize
+let h     = @vsupd[dc]/2
+let dt    = 1n
+let vdiff = v(outp) - v(outn)
+let vin = vector(20)
+let dhi = vector(20)
+let dlo = vector(20)
+let k = 0
+while k lt 20
+  let tk = t0 + k*half
+  let vin[k] = vdiff[floor((tk - 1n)/dt)]
+  let dhi[k] = v(xclk.dh)[floor((tk + 20n)/dt)] gt h
+  let dlo[k] = v(xclk.dl)[floor((tk + 20n)/dt)] gt h
+  let k = k + 1
+end
 
-  let n     = $steps
-  let h     = @vsupd[dc]/2
-  let dt    = 1n
-  let vdiff = v(outp) - v(outn)
-
-  * input just before each strobe, decision while the latches hold it
-  let vin = vector(2*n)
-  let dhi = vector(2*n)
-  let dlo = vector(2*n)
-  let k = 0
-  while k lt 2*n
-    let tk = t0 + k*per
-    let vin[k] = vdiff[floor((tk - 0.5n)/dt)]
-    let dhi[k] = v(dh)[floor((tk + per/2)/dt)] gt h
-    let dlo[k] = v(dl)[floor((tk + per/2)/dt)] gt h
-    let k = k + 1
-  end
-
-  * run checks
-  let ones_hi = dhi[0]
-  let ones_lo = dlo[n]
-  let flips_hi = 0
-  let flips_lo = 0
-  let wrong = dlo[0] + dhi[n]
-  let k = 1
-  while k lt n
-    let ones_hi = ones_hi + dhi[k]
-    let ones_lo = ones_lo + dlo[n+k]
-    let flips_hi = flips_hi + (dhi[k] ne dhi[k-1])
-    let flips_lo = flips_lo + (dlo[n+k] ne dlo[n+k-1])
-    let wrong = wrong + dlo[k] + dhi[n+k]
-    let k = k + 1
-  end
-  let good_hi = $ok_hi and (flips_hi eq 1) and (dhi[n-1] eq 1) and (wrong eq 0)
-  let good_lo = $ok_lo and (flips_lo eq 1) and (dlo[2*n-1] eq 1) and (wrong eq 0)
-  set ok_hi = "$&good_hi"
-  set ok_lo = "$&good_lo"
-
-  * first strobe that tripped
-  let m_hi = n - ones_hi
-  let m_lo = 2*n - ones_lo
-  if good_hi
-    let vth_hi = (vin[m_hi-1] + vin[m_hi])/2
+* brackets of +vin for xcmp_hi and -vin for xcmp_lo
+let zero_hi = -1
+let one_hi = 1
+let zero_lo = -1
+let one_lo = 1
+let wrong = 0
+let k = 0
+while k lt 10
+  if dhi[k]
+    let one_hi = min(one_hi, vin[k])
   else
-    let m_hi = 1
-    let vth_hi = 1.149
+    let zero_hi = max(zero_hi, vin[k])
   end
-  if good_lo
-    let vth_lo = (vin[m_lo-1] + vin[m_lo])/2
+  if dlo[k+10]
+    let one_lo = min(one_lo, -vin[k+10])
   else
-    let m_lo = n + 1
-    let vth_lo = -1.149
+    let zero_lo = max(zero_lo, -vin[k+10])
   end
-
-  let next_hi = $start_hi + (m_hi - 1)*$step - 1m
-  let next_lo = $start_lo + (m_lo - n - 1)*$step - 1m
-  set start_hi = "$&next_hi"
-  set start_lo = "$&next_lo"
-  set steps = 13
-  set step = 0.5m
+  let wrong = wrong + dlo[k] + dhi[k+10]
+  let k = k + 1
+end
+let good_hi = (zero_hi gt 0) and (one_hi lt 1) and (zero_hi lt one_hi) and (wrong eq 0)
+let good_lo = (zero_lo gt 0) and (one_lo lt 1) and (zero_lo lt one_lo) and (wrong eq 0)
+let vth_hi = 1.149
+let vth_lo = -1.149
+if good_hi
+  let vth_hi = (zero_hi + one_hi)/2
+end
+if good_lo
+  let vth_lo = -(zero_lo + one_lo)/2
 end
 
 * ------------------------------------------------------------------------------
