@@ -14,6 +14,7 @@
 * both pairs alike, and the kicks that reach the OTA output after the strobe
 * (the late-phase switches, the other comparator) come through a 2.8 ns time
 * constant.
+* 19.6 um of the 0.69 um poly is 10 kohm, at the ladder's 507 ohm an um
 xrip  inp   gp    vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
 xrin  inn   gn    vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
 xrrp  refp  grp   vssa  sky130_fd_pr__res_high_po_0p69 l=19.6
