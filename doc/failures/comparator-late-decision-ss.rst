@@ -228,3 +228,7 @@ tail node between strobes (a reset of both tail nodes, or tails sized so that
 their decisions repeat, checked over the mismatch samples first), and less
 kick from the comparators themselves, which move the residue by 12 mV at the
 strobe whatever the clock generator does.
+
+The fault was later traced to the comparator's dependence on the output
+common mode and mended there, as recorded in the note on comparator
+thresholds moved by the OTA output common mode.
