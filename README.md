@@ -40,8 +40,10 @@ linearity and the 100 kHz spectrum. The trim procedure (telcyc/trim.py) finds th
 words from a code-density ramp. doc/datasheet.rst is the datasheet.
 
 The capacitor array (layout/cap_array.py) is drawn as sixteen 0.25 pF MIM units in a
-common-centroid placement inside a ring of dummies, with the summing nodes on met4 and met5
-straps of equal length and crossings. Its plot is doc/plots/cap_array.png.
+common-centroid placement inside a ring of dummies. Each unit is contacted by six via3 at one
+edge, and the summing nodes leave each pair on met4 lines between grounded shields in the
+channels, then run on met4 and met5 of equal length around the array, each crossing every
+other three times. Its plot is doc/plots/cap_array.png.
 
 ## 2. Ports
 
@@ -91,7 +93,9 @@ is +model_seed.
 
 A trim record is the ramp's raw words in the controller's format, one six-digit hexadecimal word
 a line, d1 in raw[23:22], with anything after '#' ignored. telcyc.trim.trim(record) returns
-(weight_a, weight_b), or raises TrimError with its reason.
+(weight_a, weight_b), or raises TrimError with its reason. A record whose code density is
+not even over the range (a stretch more than 5% from the mean) is refused, because only a
+ramp gives the words.
 
 ## 3. Results
 
@@ -299,8 +303,19 @@ gain-bandwidth have no bench of their own; the settling row judges their effect.
 
 The model takes its clock-to-decision delay (3.5 ns) and its amplify window (58.5 ns) as fixed
 values from the tt runs rather than from runs at each corner; they place the decision pins'
-edges and set a settling term below 1e-6. Its stage block runs give no offset at the reference
-levels, so the model converts without the transistors' offset (-0.10 LSB at tt, up to 25 LSB
-under mismatch). The OTA noise is integrated from 10 kHz, so flicker noise is left out, and
-slewing is not modelled. On the drawn array the trim words lie 0.025% above the residue gains
-of the transistors, half the limit of 0.05%, and the source of that offset was not traced.
+edges and set a settling term below 1e-6. The model applies the OTA's input offset,
+ota_offset_uv, at its summing node in the hold and in every amplify phase. The value is the
+gate difference that holds the output at zero in the stage of the blocks deck, with path A
+amplifying at the zero decision. It is below 1 nV at the nominal corners and lay between -0.6
+and +2.8 mV over the model's 8 mismatch samples at tt, from the stage's own draw. It holds
+neither the switches' charge injection nor the comparators' offsets, so it is not the macro's
+offset of the same seed. Under mismatch each block deck of the model draws its own devices
+(the array alone, the stage and the sampling bench of the blocks deck, and the comparator
+deck), so one model sample mixes several draws and is not the transistor die of the same
+seed. The OTA noise is integrated from 10 kHz, so flicker noise is left out, and slewing is
+not modelled.
+
+The model carries the other path's plates coupled onto the top plates (0.10 fF
+differential, -0.015% of gain). The residue fit takes the other path's previous decision,
+which the same coupling carries over (61 to 69 uV a step), as a term of its own. The stage
+holds a further +0.012% of gain that the model lacks, which was not traced.
