@@ -5,8 +5,10 @@ comparator testbench
 
 .include ../spice/clock_gen.spice
 
-* Decision k is taken on clock edge k + 3, at t0 + k*half. Decisions 0 to 9
-* are xcmp_hi's and 10 to 19 xcmp_lo's.
+* Decision k is taken on clock edge k + 3, at t0 + k*half. Both comparators
+* search at once, each on its own pair of OTA outputs, and each pair also
+* carries a copy of the other comparator, far from its threshold, as the
+* macro's shared outputs do.
 .param half=62.5n t0={20.25n+3*half} vh={vdd/2}
 .csparam half={half} t0={t0}
 
@@ -63,25 +65,31 @@ raccl  init     acc_lo 1T
 caccl  acc_lo   0      1p
 bacch  0        acc_hi i = (v(kk) >= 0)*(v(kk) < 8)*v(win)*1e-4*0.032*pow(0.5, v(kk))
 +                          *(v(xclk.dh) > {vh} ? -1 : 1)
-baccl  0        acc_lo i = (v(kk) >= 10)*(v(kk) < 18)*v(win)*1e-4*0.032*pow(0.5, v(kk) - 10)
+baccl  0        acc_lo i = (v(kk) >= 0)*(v(kk) < 8)*v(win)*1e-4*0.032*pow(0.5, v(kk))
 +                          *(v(xclk.dl) > {vh} ? -1 : 1)
-bver   ver      0      v = (v(kk) >= 8)*(v(kk) < 10 || v(kk) >= 18)*0.001
-+                          *(1 - 2*(v(kk) - 2*floor(v(kk)/2)))
-bdin   din      0      v = v(kk) < 10 ? v(acc_hi) + v(ver) : -(v(acc_lo) + v(ver))
+bver   ver      0      v = (v(kk) >= 8)*0.001*(1 - 2*(v(kk) - 2*floor(v(kk)/2)))
+bdinh  dinh     0      v = v(acc_hi) + v(ver)
+bdinl  dinl     0      v = -(v(acc_lo) + v(ver))
 
 * ------------------------------------------------------------------------------
 * OTA outputs
 * ------------------------------------------------------------------------------
 
-boutp  outp_s   0      v = {vcmo} + v(din)/2
-boutn  outn_s   0      v = {vcmo} - v(din)/2
+bouthp outhp_s  0      v = {vcmo} + v(dinh)/2
+bouthn outhn_s  0      v = {vcmo} - v(dinh)/2
+boutlp outlp_s  0      v = {vcmo} + v(dinl)/2
+boutln outln_s  0      v = {vcmo} - v(dinl)/2
 
 * 1.5 pF of amplify load. Through 1 kohm it recovers from a strobe's kick
 * in 1.5 ns, about as fast as the closed loop, which crosses over near 180 MHz.
-routp  outp_s   outp   1k
-coutp  outp     0      1.5p
-routn  outn_s   outn   1k
-coutn  outn     0      1.5p
+routhp outhp_s  outhp  1k
+couthp outhp    0      1.5p
+routhn outhn_s  outhn  1k
+couthn outhn    0      1.5p
+routlp outlp_s  outlp  1k
+coutlp outlp    0      1.5p
+routln outln_s  outln  1k
+coutln outln    0      1.5p
 
 * In the macro the output common mode sits at 0.78 to 0.81 V at a decision,
 * by corner, and falls by 100 to 160 mV within 0.8 ns of the strobe, most of
@@ -89,23 +97,33 @@ coutn  outn     0      1.5p
 * the lowest level, and the late phases couple the fall onto both outputs
 * (130 fF to 1.76 pF, 120 mV at 1.62 V and 146 mV at 1.98 V); the next phase's
 * rise undoes it.
-ckpp   p1       outp   130f
-ckpn   p1       outn   130f
-ckqp   p2       outp   130f
-ckqn   p2       outn   130f
+ckphp  p1       outhp  130f
+ckphn  p1       outhn  130f
+ckqhp  p2       outhp  130f
+ckqhn  p2       outhn  130f
+ckplp  p1       outlp  130f
+ckpln  p1       outln  130f
+ckqlp  p2       outlp  130f
+ckqln  p2       outln  130f
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 
 xlad     vrefp vrefn vthp vcm vthn 0 ref_ladder
-xcmp_hi  outp outn vthp vthn strobe qhi vdda 0 comparator
-xcmp_lo  outn outp vthp vthn strobe qlo vdda 0 comparator
+xcmp_hi  outhp outhn vthp vthn strobe qhi vdda 0 comparator
+xcmp_lo  outln outlp vthp vthn strobe qlo vdda 0 comparator
+
+* the other comparator of each pair
+xcmp_hl  outhn outhp vthp vthn strobe qhl vdda 0 comparator
+xcmp_lh  outlp outln vthp vthn strobe qlh vdda 0 comparator
 
 * clock_gen to the stage, about 150 um a line
 cwstb  strobe   0      15f
 cwqhi  qhi      0      15f
 cwqlo  qlo      0      15f
+cwqhl  qhl      0      15f
+cwqlh  qlh      0      15f
 cwp1   p1       0      15f
 cwp2   p2       0      15f
 
@@ -117,23 +135,26 @@ cwp2   p2       0      15f
 * after it. A threshold lies half way between the largest input that read 0
 * and the smallest that read 1. Each comparator must read both, every input
 * that read 0 must lie below every input that read 1, and the other comparator
-* must read 0 throughout; anything else gives an error of 999 mV.
+* of each pair must never fire; anything else gives an error of 999 mV.
 .control
-save v(outp) v(outn) v(xclk.dh) v(xclk.dl)
-let tstop = t0 + 20*half
+save v(outhp) v(outhn) v(outlp) v(outln) v(xclk.dh) v(xclk.dl) v(qhl) v(qlh)
+let tstop = t0 + 10*half
 tran 1n $&tstop 0 5n
 linearize
 
 let h     = @vsupd[dc]/2
 let dt    = 1n
-let vdiff = v(outp) - v(outn)
-let vin = vector(20)
-let dhi = vector(20)
-let dlo = vector(20)
+let vdh   = v(outhp) - v(outhn)
+let vdl   = v(outlp) - v(outln)
+let vinh = vector(10)
+let vinl = vector(10)
+let dhi = vector(10)
+let dlo = vector(10)
 let k = 0
-while k lt 20
+while k lt 10
   let tk = t0 + k*half
-  let vin[k] = vdiff[floor((tk - 1n)/dt)]
+  let vinh[k] = vdh[floor((tk - 1n)/dt)]
+  let vinl[k] = vdl[floor((tk - 1n)/dt)]
   let dhi[k] = v(xclk.dh)[floor((tk + 20n)/dt)] gt h
   let dlo[k] = v(xclk.dl)[floor((tk + 20n)/dt)] gt h
   let k = k + 1
@@ -144,22 +165,23 @@ let zero_hi = -1
 let one_hi = 1
 let zero_lo = -1
 let one_lo = 1
-let wrong = 0
 let k = 0
 while k lt 10
   if dhi[k]
-    let one_hi = min(one_hi, vin[k])
+    let one_hi = min(one_hi, vinh[k])
   else
-    let zero_hi = max(zero_hi, vin[k])
+    let zero_hi = max(zero_hi, vinh[k])
   end
-  if dlo[k+10]
-    let one_lo = min(one_lo, -vin[k+10])
+  if dlo[k]
+    let one_lo = min(one_lo, -vinl[k])
   else
-    let zero_lo = max(zero_lo, -vin[k+10])
+    let zero_lo = max(zero_lo, -vinl[k])
   end
-  let wrong = wrong + dlo[k] + dhi[k+10]
   let k = k + 1
 end
+let ia = floor((t0 - half/2)/dt)
+let ib = floor(tstop/dt) - 1
+let wrong = (vecmax(v(qhl)[ia,ib]) gt h) + (vecmax(v(qlh)[ia,ib]) gt h)
 let good_hi = (zero_hi gt 0) and (one_hi lt 1) and (zero_hi lt one_hi) and (wrong eq 0)
 let good_lo = (zero_lo gt 0) and (one_lo lt 1) and (zero_lo lt one_lo) and (wrong eq 0)
 let vth_hi = 1.149

@@ -141,6 +141,14 @@ coarse and fine ramps of the former bench (180 decisions a sample) would have
 cost over 10 CPU minutes a sample. The successive approximation takes 20
 decisions and about 90 CPU seconds a sample.
 
+Both comparators now search at once, each on its own pair of OTA outputs with
+its own loads and late-phase coupling, and each pair also carries a copy of the
+other comparator, which sits far from its threshold and kicks the pair as in
+the macro; the copy must never fire. That takes 10 decisions and 46 CPU seconds
+a sample at tt (nominal sample, schematic, commit after 6c1e258), and gives the
+same nominal errors as the sequential search (+13.9 and -13.9 mV). With refp
+and refn of the comparator exchanged it still prints 999 mV.
+
 5. Figures after the fix
 ------------------------
 
