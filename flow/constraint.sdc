@@ -6,7 +6,7 @@ source /opt/signoff/sdc.tcl
 
 set period          125.0
 set decision_min    2.81
-set decision_max    5.36
+set decision_max    5.45
 set enable_setup    2.0
 set core_budget     25.0
 
@@ -39,8 +39,8 @@ set outside [at_mean_arrival clk]
 
 # The macro launches a decision on both clock edges, so dec_hi and dec_lo get the
 # same window after each. The bounds enclose the transistor-level clock-to-decision
-# delays of the convert bench (2.820 ns at ff_hot, 5.323 ns at ss_hot) and of the
-# clock_gen bench (2.86 ns at ff_hot, 5.35 ns at ss_hot), rounded outward.
+# delays of the convert bench and of the clock_gen bench at the four corners (2.89 ns
+# at ff_hot to 5.40 ns at ss_hot in the clock_gen bench), rounded outward.
 set decisions [get_ports {dec_hi dec_lo}]
 set_input_delay {*}$outside -max $decision_max $decisions
 set_input_delay {*}$outside -min $decision_min $decisions
