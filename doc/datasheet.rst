@@ -89,7 +89,8 @@ The controller pins are listed in the table below.
      - Description
    * - clk, rst_n
      - input
-     - the macro's clock and an asynchronous reset, active low
+     - the macro's clock and an asynchronous reset, active low; release it once the supplies
+       are up, and the first frame follows a start-up hold of 16 clocks
    * - start
      - input
      - read as h12 begins; marks the sample that closes at the end of h15
@@ -348,6 +349,13 @@ The code is reconstructed from the decisions with the weight words w = 1/G of th
 
 where P0 = 1 and Pk = Pk−1·w of the path that formed residue k (path B for odd k). The
 controller carries D and the stage weights to 20 fractional bits.
+
+After reset is released the controller holds both paths tracking, with the OTA in reset,
+for a start-up count of 16 clocks (2 us at 8 MHz, the parameter STARTUP_CLOCKS of the
+controller). No path samples an OTA output before the common mode has settled, and the
+first rising edge after the hold begins h12 of the first frame. Tracking is one continuous
+phase from h12 to h15: the bootstrapped switches and the OTA reset stay closed through the
+gaps between its half periods.
 
 The macro holds each enable in a latch that is closed during its phase, so an enable needs
 half a period of set-up and hold. The controller launches the φ1 enables on the falling edge

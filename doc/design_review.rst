@@ -295,27 +295,59 @@ or test that covers it.
        were left at 0 at ss_cold, while the comparator bench, with an ideal 0.8 V common
        mode and tt timing, passed.
      - Serious
-     - COMPARATOR_FIX
+     - Each of the comparator's four input gates sits behind the same 10 kohm and
+       0.2 pF, from the OTA output and from the ladder alike, with longer input devices and a
+       wider tail, so a common-mode fall moves the threshold by 1.5 mV instead of 23 mV. The
+       comparator bench runs the clock generator at its own corner, at the macro's decision
+       common mode (0.78 V) with the late phases' kick, and searches both thresholds by
+       successive approximation.
      - Row comparator_timing at four corners: every decision of the convert bench's runs
        whose residue lies more than 25 mV beyond ±Vref/4 must be taken, and every one more
        than 25 mV inside must be 0; four of its inputs put d1 27.5 mV on each side of each
        threshold. Rows comparator_hi_threshold and comparator_lo_threshold. Tests of
        threshold_check.
    * - D1
-     - D1_CASE
+     - Doubling the kT/C or the OTA noise, removing the track noise, the offset or the
+       settling, flipping the sign of the finite-gain term, dropping Cp from it, or giving
+       path B path A's reference levels each passed every test of the model.
      - Serious
-     - D1_FIX
-     - D1_COVER
+     - Known-answer runs of the model in Icarus with hand-written parameter files: the
+       spread of the first decision of a repeated input near a threshold against sigma, the
+       hold and amplify noise gains, a finite OTA gain against G/(1 + (Cs + Cf + Cp + Cin)/(Cf·A)),
+       an offset against its input-referred code shift, short hold and amplify time constants
+       against the stage equations, unequal reference levels per path, and the other path's
+       coupling. Each of the mutants was applied to a copy and fails at least one of them.
+     - tests/test_model_terms.py with its parameter files in tests/cases.
    * - D2
-     - D2_CASE
+     - The trim words sat 0.025% above the transistors' residue gains. The model's array
+       run drove one plate at a time and read only its own top plate, so the other path's
+       plates, which sit on the OTA output while a path amplifies, were not in the charge
+       transfer. The known-edit check scaled all of G - 1, while the edit widens only the MIM
+       units and Cs holds extracted wiring too.
      - Serious
-     - D2_FIX
-     - D2_COVER
+     - The array run reads all four top-plate currents for every plate drive, and the model
+       carries the other path's plates (0.10 fF differential, -0.015% of gain). The residue fit
+       takes the other path's previous decision as a term of its own, because the same coupling
+       carries it over (61 to 69 uV a step); without it a two-input fit read the gains 0.013 to
+       0.021% low. The known edit is expected on the MIM share of Cs, with the kit's own MIM
+       equation. The stage holds about +0.012% of gain that the model lacks, which was not
+       traced further; the trim_words figure is within its limit with it.
+     - Row trim_words. Tests test_known_edit.py, the coupling tests of test_model_terms.py,
+       and test_fit_takes_the_other_paths_decision_apart. The note on the trim words above the
+       residue gains.
    * - D3
-     - D3_CASE
+     - The SNDR signal taken as bin plus neighbour, the second harmonic dropped, the OTA
+       noise gain read at the top of the sweep, the trim's cubic detrend reduced to a line, and
+       MIN_END lowered from 16 to 1 each passed pytest, and a record of uneven code density was
+       trimmed as if it were a ramp.
      - Serious
-     - D3_FIX
-     - D3_COVER
+     - Known answers for h2, for a tone beside the signal, for the noise gain's
+       frequency, for bowed ramps of 1 to 10 LSB whose words stay within 0.01%, and for a ramp
+       with a few saturated conversions at one end. The trim refuses a record whose code density
+       strays more than 5% from its mean over the range.
+     - tests/test_linearity.py, tests/test_model.py and tests/test_trim.py
+       (test_bowed_ramp_keeps_the_words, test_uneven_ramp_fails, test_sine_record_fails,
+       test_few_saturated_conversions_at_an_end_fail).
    * - D4
      - The benches converted their first frame before the common mode had settled (0.891 V
        at edge 7 of settling_normal at tt, 0.824 V by edge 12): the servo operating point
@@ -345,10 +377,14 @@ or test that covers it.
        a minimum delay of 0.
      - Rows controller_hold_slack and controller_setup_slack. Tests of read_corner_paths.
    * - D7
-     - D7_CASE
+     - Under mismatch the model's block decks draw their own devices, so one model sample
+       mixes several draws and is not the transistor die of that seed, and the README said that
+       the model has no offset while it reads and applies one.
      - Minor
-     - D7_FIX
-     - D7_COVER
+     - The code that sets up the samples and the README say both plainly, and the README
+       describes the offset that the model applies (ota_offset_uv from the stage of the blocks
+       deck).
+     - README, section 7, and the comment in telcyc/production.py.
    * - D8
      - Magic counted the met4 pad over each MIM unit against its met3 bottom plate (10.44 fF
        a unit), so every extracted bench saw Cs and Cf 4.3% above silicon. The summing nodes
@@ -363,16 +399,25 @@ or test that covers it.
      - Tests test_only_the_landing_lies_over_each_unit, test_every_top_plate_has_its_via3 and
        the crossing tests. The cap_array configuration (DRC, LVS, ratios).
    * - D9
-     - D9_CASE
+     - The controller testbench's real-arithmetic margin of 0.035 code missed stage
+       weights truncated by one bit, dead branches served a controller without weight pins, and
+       the pending list held a figure under a key reserved for unbuilt parts.
      - Minor
-     - D9_FIX
-     - D9_COVER
+     - The testbench computes the controller's integer arithmetic exactly and checks the
+       stage weights after every recomputation, with words that make every weight odd. The dead
+       branches, controller_ports, controller_defines and their test are removed. The pending
+       list holds only the second channel, under a key with no colon.
+     - Row controller_bench: clearing the least bit of any stage weight from 2 to 12
+       fails it (run by hand on copies).
    * - D10
      - telcyc/model.py held 1035 lines: the block decks, their reading, the parameter file
        and the model runner.
      - Minor
-     - D10_FIX
-     - D10_COVER
+     - Split into telcyc/blocks.py (the block decks and their reading),
+       telcyc/model_params.py (the parameter file and its equations) and telcyc/model.py
+       (compiling and running the model).
+     - The model bench at tt gave the same parameter file and records bit for bit before
+       and after the split.
    * - B4
      - The CI run took 40 to 56 minutes on 8 cores and 275 to 340 CPU minutes, with path_gain
        at 85 to 114.
