@@ -82,6 +82,7 @@ module model_tb;
     real   inputs [$];
     real   ramp_start, ramp_stop, amplitude, cycles;
     int    conversions;
+    int    clock_limit;
 
     task automatic read_list(string text);
         int  begin_at;
@@ -139,6 +140,7 @@ module model_tb;
         end
         if (conversions < 1)
             $fatal(1, "model_tb: no conversions asked for");
+        clock_limit = 8 * (conversions + SETTLING + SPARE) + STARTUP;
         apply(stimulus(0));
 
         record = $fopen(record_path, "w");
@@ -164,7 +166,7 @@ module model_tb;
     int clocks = 0;
     always @(posedge clk) begin
         clocks++;
-        if (clocks > 8 * (conversions + SETTLING + SPARE) + STARTUP)
+        if (clocks > clock_limit)
             $fatal(1, "model_tb: %0d conversions after %0d clocks, %0d asked for", written, clocks, conversions);
     end
 
@@ -178,16 +180,17 @@ module model_tb;
     // The model samples at the rising edge that opens h0; the next input is applied
     // well after it, long before the next sample.
     always @(posedge clk) begin
-        if (rst_n && hold1 === 1'b1)
+        if (rst_n && hold1 === 1'b1) begin
             frames++;
-        if (rst_n && hold1 === 1'b1 && frames > SETTLING) begin
-            sampled = vinp - vinn;
-            samples++;
-            if (samples > conversions + SPARE)
-                $fatal(1, "model_tb: %0d samples for %0d conversions", samples, conversions);
-            if (samples < conversions) begin
-                #(INPUT_MOVE);
-                apply(stimulus(samples));
+            if (frames > SETTLING) begin
+                sampled = vinp - vinn;
+                samples++;
+                if (samples > conversions + SPARE)
+                    $fatal(1, "model_tb: %0d samples for %0d conversions", samples, conversions);
+                if (samples < conversions) begin
+                    #(INPUT_MOVE);
+                    apply(stimulus(samples));
+                end
             end
         end
     end
