@@ -150,7 +150,7 @@ module telcyc_model (
     // Gain is interpolated linearly in V/V between table points and held beyond the ends.
     // integral[i] is the integral of 1/A from the first point to point i, so the input
     // needed for an output is exact for that interpolation.
-    localparam int MAX_POINTS = 64;
+    localparam int MAX_POINTS = 64;  // find_segment is written out for 64
 
     int  points;
     real knot [MAX_POINTS];
@@ -158,6 +158,10 @@ module telcyc_model (
     real slope [MAX_POINTS];
     real integral [MAX_POINTS];
     real integral_zero;
+    real knot_first, knot_last;
+
+    // segment of the last output, where the second pass of a transfer mostly falls too
+    real segment_low, segment_high, segment_gain, segment_slope, segment_base;
 
     function automatic real segment_integral(real a0, real rate, real dx);
         if (rate == 0.0)
@@ -165,24 +169,37 @@ module telcyc_model (
         return $ln((a0 + rate * dx) / a0) / rate;
     endfunction
 
-    function automatic real input_integral(real vout);
+    // Six halvings cover MAX_POINTS, and the table is padded with its last point, so the
+    // search needs no bounds. It finds knot[low] < vout <= knot[low + 1].
+    function automatic void find_segment(real vout);
         int low;
-        int high;
-        int middle;
-        if (vout <= knot[0])
-            return (vout - knot[0]) / gain[0];
-        if (vout >= knot[points - 1])
-            return integral[points - 1] + (vout - knot[points - 1]) / gain[points - 1];
         low = 0;
-        high = points - 1;
-        while (high - low > 1) begin
-            middle = (low + high) / 2;
-            if (vout > knot[middle])
-                low = middle;
-            else
-                high = middle;
+        if (vout > knot[low + 32]) low += 32;
+        if (vout > knot[low + 16]) low += 16;
+        if (vout > knot[low + 8])  low += 8;
+        if (vout > knot[low + 4])  low += 4;
+        if (vout > knot[low + 2])  low += 2;
+        if (vout > knot[low + 1])  low += 1;
+        segment_low      = knot[low];
+        segment_high     = knot[low + 1];
+        segment_gain     = gain[low];
+        segment_slope    = slope[low];
+        segment_base     = integral[low];
+    endfunction
+
+    // The segment found last is tried first, open at its top, so that a hit lies strictly
+    // inside the table and needs no test of the ends.
+    function automatic real input_integral(real vout);
+        if (!(vout > segment_low && vout < segment_high)) begin
+            if (vout <= knot_first)
+                return (vout - knot_first) / gain[0];
+            if (vout >= knot_last)
+                return integral[points - 1] + (vout - knot_last) / gain[points - 1];
+            find_segment(vout);
         end
-        return integral[low] + segment_integral(gain[low], slope[low], vout - knot[low]);
+        if (segment_slope == 0.0)
+            return segment_base + (vout - segment_low) / segment_gain;
+        return segment_base + $ln((segment_gain + segment_slope * (vout - segment_low)) / segment_gain) / segment_slope;
     endfunction
 
     task automatic prepare_table();
@@ -201,20 +218,16 @@ module telcyc_model (
             integral[i + 1] = integral[i] + segment_integral(gain[i], slope[i], knot[i + 1] - knot[i]);
         end
         slope[points - 1] = 0.0;
+        for (int i = points; i < MAX_POINTS; i++)
+            knot[i] = knot[points - 1];
+        knot_first = knot[0];
+        knot_last = knot[points - 1];
         integral_zero = input_integral(0.0);
     endtask
 
     // summing-node differential (sump - sumn) that holds the output at vout
     function automatic real summing_node(real vout);
         return offset - (input_integral(vout) - integral_zero);
-    endfunction
-
-    function automatic real clip(real vout);
-        if (vout > swing_pos)
-            return swing_pos;
-        if (vout < swing_neg)
-            return swing_neg;
-        return vout;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -248,44 +261,86 @@ module telcyc_model (
         return cf[path] + cross_s[path] + cross_f[path];
     endfunction
 
-    function automatic real amplify(int path, real vx, real vdac);
-        real charge;
-        real vout;
-        charge = (cs[path] + cf[path]) * vx - cs[path] * vdac
-                 + cross_s[path] * other_s[path] + cross_f[path] * other_f[path];
-        vout = charge / feedback(path);
-        repeat (2)
-            vout = (charge + total(path) * summing_node(vout)) / feedback(path);
-        return vout;
-    endfunction
+    // sums of the above, settling over the window and output noise, fixed once read
+    real sampled_cap [2];
+    real top_cap [2];
+    real loop_cap [2];
+    real decay_amplify [2];
+    real sigma_amplify [2];
+    real decay_hold, sigma_hold;
 
-    // hold: Cs and Cf both in feedback, and the other path's plates float where they were
-    function automatic real hold(int path, real vx);
-        real vout;
-        vout = vx;
-        repeat (2)
-            vout = ((cs[path] + cf[path]) * vx + total(path) * summing_node(vout)) / (cs[path] + cf[path]);
-        return vout;
-    endfunction
+    // reference levels and comparator thresholds at the vref they were last scaled to
+    real scaled_vref;
+    real level [2][3];
+    real threshold_hi_at, threshold_lo_at;
 
-    // the top plates open: the other path's plates as they stand then
-    task automatic open_top(int path);
-        other_s[path] = plate_s[1 - path];
-        other_f[path] = plate_f[1 - path];
+    task automatic rescale(real vref);
+        for (int k = 0; k < 3; k++) begin
+            level[0][k] = level_a[k] * vref / reference;
+            level[1][k] = level_b[k] * vref / reference;
+        end
+        threshold_hi_at = threshold_hi * vref / reference;
+        threshold_lo_at = threshold_lo * vref / reference;
+        scaled_vref = vref;
     endtask
 
-    function automatic real settle(real start, real settled, real tau);
-        return settled + (start - settled) * $exp(-window / tau);
-    endfunction
+    real sample [2];
+    real vout = 0.0;
+    int  decision = 0;
 
-    function automatic real reference_level(int path, int decision, real vref);
-        real level;
-        if (path == 1)
-            level = level_b[1 - decision];
-        else
-            level = level_a[1 - decision];
-        return level * vref / reference;
-    endfunction
+    // The output moves from where it stood toward its settled value over the window and
+    // takes the OTA's noise. The OTA's swing clips both values.
+    task automatic settle(real settled, real decay, real sigma);
+        if (settled > swing_pos)
+            settled = swing_pos;
+        else if (settled < swing_neg)
+            settled = swing_neg;
+        vout = settled + (vout - settled) * decay + gaussian(sigma);
+        if (vout > swing_pos)
+            vout = swing_pos;
+        else if (vout < swing_neg)
+            vout = swing_neg;
+    endtask
+
+    // hold: Cs and Cf both in feedback, and the other path's plates float where they were
+    task automatic hold();
+        real settled;
+        settled = sample[0];
+        repeat (2)
+            settled = (sampled_cap[0] * sample[0] + top_cap[0] * summing_node(settled)) / sampled_cap[0];
+        settle(settled, decay_hold, sigma_hold);
+        plate_s[0] = vout;
+        plate_f[0] = vout;
+    endtask
+
+    // Each path is written out with its index as a constant, because Icarus reads an
+    // array word at a constant index several times faster than at a variable one.
+    for (genvar p = 0; p < 2; p++) begin : side
+        localparam int OTHER = 1 - p;
+
+        // the path takes a value, and its top plates open on the other path's plates as they stand
+        task automatic take(real value);
+            sample[p] = value + gaussian(noise_sample);
+            other_s[p] = plate_s[OTHER];
+            other_f[p] = plate_f[OTHER];
+        endtask
+
+        task automatic amplify();
+            real vdac;
+            real charge;
+            real settled;
+            vdac = level[p][1 - decision];
+            charge = sampled_cap[p] * sample[p] - cs[p] * vdac + cross_s[p] * other_s[p] + cross_f[p] * other_f[p];
+            settled = charge / loop_cap[p];
+            repeat (2)
+                settled = (charge + top_cap[p] * summing_node(settled)) / loop_cap[p];
+            settle(settled, decay_amplify[p], sigma_amplify[p]);
+            plate_s[p] = vdac;
+            plate_f[p] = vout;
+            plate_s[OTHER] = vout;
+            plate_f[OTHER] = vout;
+        endtask
+    end
 
     // -------------------------------------------------------------------------
     // Noise
@@ -295,18 +350,12 @@ module telcyc_model (
     // the sampled kT/C of a path and the OTA's input-referred noise over the loop's
     // bandwidth, drawn here as Gaussian values (Box-Muller) from the seeded generator.
     // The OTA noise sits in series with its input, so Cin is left out of its gain.
-    function automatic real uniform();
-        integer draw;
-        draw = $random(seed);
-        return ($unsigned(draw) + 0.5) / 4294967296.0;
-    endfunction
-
     function automatic real gaussian(real sigma);
         real radius;
         if (sigma == 0.0)
             return 0.0;
-        radius = $sqrt(-2.0 * $ln(uniform()));
-        return sigma * radius * $cos(2.0 * PI * uniform());
+        radius = $sqrt(-2.0 * $ln(($unsigned($random(seed)) + 0.5) / 4294967296.0));
+        return sigma * radius * $cos(2.0 * PI * (($unsigned($random(seed)) + 0.5) / 4294967296.0));
     endfunction
 
     // -------------------------------------------------------------------------
@@ -360,6 +409,18 @@ module telcyc_model (
             if (table_gain[i] <= 0.0)
                 $fatal(1, "telcyc_model: OTA gain must stay above 0 dB");
         prepare_table();
+
+        // values that stay fixed over the run
+        for (int path = 0; path < 2; path++) begin
+            sampled_cap[path]   = cs[path] + cf[path];
+            top_cap[path]       = total(path);
+            loop_cap[path]      = feedback(path);
+            sigma_amplify[path] = noise_ota * plates(path) / feedback(path);
+        end
+        decay_amplify = '{$exp(-window / tau_amplify_a), $exp(-window / tau_amplify_b)};
+        decay_hold    = $exp(-window / tau_hold);
+        sigma_hold    = noise_ota * plates(0) / (cs[0] + cf[0]);
+        rescale(0.0);
     end
 
     // -------------------------------------------------------------------------
@@ -367,9 +428,6 @@ module telcyc_model (
     // -------------------------------------------------------------------------
 
     phase_t phase = IDLE;
-    real    sample [2];
-    real    vout = 0.0;
-    int     decision = 0;
 
     initial begin
         dec_hi = 1'b0;
@@ -383,35 +441,6 @@ module telcyc_model (
         end
     end
 
-    function automatic phase_t phi1_phase();
-        case ({run1 === 1'b1, hold1 === 1'b1, track1 === 1'b1})
-            3'b100:  return AMPLIFY_A;
-            3'b010:  return HOLD_A;
-            3'b001:  return TRACK;
-            3'b000:  return IDLE;
-            default: $fatal(1, "telcyc_model: phi1 enables %b%b%b at %0t", run1, hold1, track1, $time);
-        endcase
-        return IDLE;
-    endfunction
-
-    function automatic phase_t phi2_phase();
-        case ({run2 === 1'b1, track2 === 1'b1})
-            2'b10:   return AMPLIFY_B;
-            2'b01:   return TRACK;
-            2'b00:   return IDLE;
-            default: $fatal(1, "telcyc_model: phi2 enables %b%b at %0t", run2, track2, $time);
-        endcase
-        return IDLE;
-    endfunction
-
-    function automatic int compare(real level, real vref);
-        if (level > threshold_hi * vref / reference)
-            return 1;
-        if (level < threshold_lo * vref / reference)
-            return -1;
-        return 0;
-    endfunction
-
     // The phase that the edge ends is closed first: the sampling path takes the OTA output
     // (both paths take the input at the end of tracking) and the comparators decide on it.
     // Then the next phase runs with that decision frozen, and the pins show it one
@@ -419,54 +448,34 @@ module telcyc_model (
     task automatic advance(phase_t next);
         real vin;
         real vref;
-        real vdac;
-        real settled;
-        int  path;
-        vin  = vinp - vinn;
         vref = vrefp - vrefn;
+        if (vref != scaled_vref)
+            rescale(vref);
 
         case (phase)
             TRACK: begin
-                for (int k = 0; k < 2; k++) begin
-                    sample[k] = vin + gaussian(noise_sample);
-                    plate_s[k] = vin;
-                    plate_f[k] = vin;
-                end
-                open_top(0);
-                open_top(1);
+                vin = vinp - vinn;
+                plate_s = '{vin, vin};
+                plate_f = '{vin, vin};
+                side[0].take(vin);
+                side[1].take(vin);
             end
-            AMPLIFY_A: begin
-                sample[1] = vout + gaussian(noise_sample);
-                open_top(1);
-            end
-            AMPLIFY_B: begin
-                sample[0] = vout + gaussian(noise_sample);
-                open_top(0);
-            end
+            AMPLIFY_A: side[1].take(vout);
+            AMPLIFY_B: side[0].take(vout);
             default: ;
         endcase
-        decision = compare(vout, vref);
+        if (vout > threshold_hi_at)
+            decision = 1;
+        else if (vout < threshold_lo_at)
+            decision = -1;
+        else
+            decision = 0;
 
         case (next)
-            TRACK: vout = 0.0;
-            HOLD_A: begin
-                settled = clip(hold(0, sample[0]));
-                vout = clip(settle(vout, settled, tau_hold)
-                            + gaussian(noise_ota * plates(0) / (cs[0] + cf[0])));
-                plate_s[0] = vout;
-                plate_f[0] = vout;
-            end
-            AMPLIFY_A, AMPLIFY_B: begin
-                path = (next == AMPLIFY_B) ? 1 : 0;
-                vdac = reference_level(path, decision, vref);
-                settled = clip(amplify(path, sample[path], vdac));
-                vout = clip(settle(vout, settled, path ? tau_amplify_b : tau_amplify_a)
-                            + gaussian(noise_ota * plates(path) / feedback(path)));
-                plate_s[path] = vdac;
-                plate_f[path] = vout;
-                plate_s[1 - path] = vout;
-                plate_f[1 - path] = vout;
-            end
+            TRACK:     vout = 0.0;
+            HOLD_A:    hold();
+            AMPLIFY_A: side[0].amplify();
+            AMPLIFY_B: side[1].amplify();
             default: ;
         endcase
         phase = next;
@@ -475,10 +484,22 @@ module telcyc_model (
         dec_lo <= #(decision_delay) (decision == -1);
     endtask
 
+    // An enable that is not high counts as low.
     always @(posedge clk)
-        advance(phi1_phase());
+        case ({run1 === 1'b1, hold1 === 1'b1, track1 === 1'b1})
+            3'b100:  advance(AMPLIFY_A);
+            3'b010:  advance(HOLD_A);
+            3'b001:  advance(TRACK);
+            3'b000:  advance(IDLE);
+            default: $fatal(1, "telcyc_model: phi1 enables %b%b%b at %0t", run1, hold1, track1, $time);
+        endcase
 
     always @(negedge clk)
-        advance(phi2_phase());
+        case ({run2 === 1'b1, track2 === 1'b1})
+            2'b10:   advance(AMPLIFY_B);
+            2'b01:   advance(TRACK);
+            2'b00:   advance(IDLE);
+            default: $fatal(1, "telcyc_model: phi2 enables %b%b at %0t", run2, track2, $time);
+        endcase
 
 endmodule
