@@ -306,8 +306,8 @@ module telcyc_model (
     task automatic hold();
         real settled;
         settled = sample[0];
-        repeat (2)
-            settled = (sampled_cap[0] * sample[0] + top_cap[0] * summing_node(settled)) / sampled_cap[0];
+        settled = (sampled_cap[0] * sample[0] + top_cap[0] * summing_node(settled)) / sampled_cap[0];
+        settled = (sampled_cap[0] * sample[0] + top_cap[0] * summing_node(settled)) / sampled_cap[0];
         settle(settled, decay_hold, sigma_hold);
         plate_s[0] = vout;
         plate_f[0] = vout;
@@ -332,8 +332,8 @@ module telcyc_model (
             vdac = level[p][1 - decision];
             charge = sampled_cap[p] * sample[p] - cs[p] * vdac + cross_s[p] * other_s[p] + cross_f[p] * other_f[p];
             settled = charge / loop_cap[p];
-            repeat (2)
-                settled = (charge + top_cap[p] * summing_node(settled)) / loop_cap[p];
+            settled = (charge + top_cap[p] * summing_node(settled)) / loop_cap[p];
+            settled = (charge + top_cap[p] * summing_node(settled)) / loop_cap[p];
             settle(settled, decay_amplify[p], sigma_amplify[p]);
             plate_s[p] = vdac;
             plate_f[p] = vout;
