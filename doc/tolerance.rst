@@ -161,18 +161,23 @@ so it runs at the residue benches' setting.
      - reltol 1e-4, chgtol 3e-14
      - 0.4
    * - convert
-     - reltol 5e-4, chgtol 3e-14
-     - 1.5 to 1.6
+     - reltol 5e-4, chgtol 3e-14, device bypass
+     - 1.4
 
 Every macro run keeps trtol at 7 (xtrtol), because the XSPICE bridges would otherwise lower
 it to 1 for the whole circuit. The runs of sections 2 and 3 took about 92 CPU minutes, and
 the earlier exploratory runs named in section 1 about 110 more.
 
-Looser settings for convert were tried on the extracted array at ss_cold (commit e5483a6,
-the eight inputs of the bench with 0x8000 words, two runs of four frames). The results are
-given in the table below. Every setting gives the same codes, but only the bench's own keeps
-the residues that the threshold check reads: chgtol 1e-13 moves r9 to r11 of the first
-frame by up to 11 mV and trtol 20 turns three decisions.
+Other settings for convert were tried on the extracted array at ss_cold (the eight inputs of
+the bench with 0x8000 words, two runs of four frames; commit e5483a6 with the first
+comparator, and commit cf0e168 with the present one). The results are given in the table
+below. A residue from r4 on moves with any setting, because an input-referred difference of
+tens of uV doubles at every stage, and each run's decisions are judged against its own
+residues. With the first comparator reltol 1e-4 and the bench's setting agree within 1.1 mV
+on the largest residue left at 0 beyond a threshold, while reltol 1e-3 and chgtol 1e-13 move
+it by 6 and 66 mV and trtol 20 turns decisions. With the present comparator reltol 1e-3
+leaves a residue 26 mV beyond a threshold at 0, which the bench's setting does not, and
+device bypass changes no code and no miss and moves the power by 0.05%, so convert bypasses.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +197,18 @@ frame by up to 11 mV and trtol 20 turns three decisions.
    * - reltol 5e-4, chgtol 3e-14, trtol 20
      - 15, with wrong codes
      - 0.83
+   * - reltol 1e-4, chgtol 3e-14
+     - 5, 35.6 mV
+     - 2.8
+   * - present comparator: reltol 5e-4, chgtol 3e-14
+     - 0, 5.6 mV
+     - 1.26
+   * - present comparator: the same with device bypass
+     - 0, 5.2 mV
+     - 1.15
+   * - present comparator: reltol 1e-3, chgtol 3e-14
+     - 1, 26.3 mV
+     - 0.81
 
 5. Model records
 ================

@@ -49,12 +49,12 @@ CMFB_CONTROL = "xcore.xstage.xota.ctl"
 
 # Tolerances from the tolerance study of the macro runs. Settling needs reltol 1e-4 to converge
 # within 0.03 mV, and so do edge kicks of a few mV on the switches' devices. Path gains repeat
-# within 0.01% with chgtol raised, and codes, delays and power need far less. chgtol is raised
-# where it can be, because the charge of the clock generator's small nodes sets most of the
-# time steps.
+# within 0.01% with chgtol raised, and codes, delays and power need far less, so conversions
+# also bypass devices whose terminals have not moved. chgtol is raised where it can be,
+# because the charge of the clock generator's small nodes sets most of the time steps.
 FINE_OPTIONS = ".options klu reltol=1e-4"
 RESIDUE_OPTIONS = ".options klu reltol=1e-4 chgtol=3e-14"
-CODE_OPTIONS = ".options klu reltol=5e-4 chgtol=3e-14"
+CODE_OPTIONS = ".options klu reltol=5e-4 chgtol=3e-14 bypass=1"
 
 SAVED = ["clk", "dec_hi", "dec_lo", "xcore.outp", "xcore.outn", "vrefp", "vrefn"]
 SUPPLIES = ["vdda_src", "vddd_src", "vrefp_src", "vrefn_src"]
