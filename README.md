@@ -267,7 +267,7 @@ OPEN means that everything that failed is on the pending list, signoff/pending.
 | model/ | the real-number model |
 | flow/ | the controller's ORFS configuration, SDC and run script |
 | tb/ | the controller's testbenches, the model's conversion testbench and the wrapper for ngspice d_cosim runs |
-| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, measurements, macro runs, model block runs, trim, linearity, crossing runs |
+| telcyc/ | Python package: corners, sizing tables and their generator, reconstruction, residue fit, measurements, macro runs, stage runs with the clock generator's logic, the model's block decks, parameters and runs, trim, linearity, crossing runs |
 | tests/ | pytest cases, inputs in tests/cases, and planted faults in tests/faults |
 | doc/ | datasheet, design review, tolerance study, crossing runs, design failure notes, and the plots with their scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
