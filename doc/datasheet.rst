@@ -13,10 +13,10 @@ Both paths sample the input through bootstrapped switches. A conversion takes tw
 decisions in 16 half periods, and the controller reconstructs the code from them with one
 weight word for each path.
 
-The two paths' residue gains differ by up to about 0.1% on a die (three sigma). A tester
-measures them once, at 1.8 V and 27 C, from a code-density ramp, and stores them as the
-words weight_a and weight_b. The reconstruction uses the same words at every supply and
-temperature.
+The two paths' residue gains differ by up to about 0.07% on a die (three sigma over the 16
+mismatch samples of the CI run named in section 3). A tester measures them once, at 1.8 V
+and 27 C, from a code-density ramp, and stores them as the words weight_a and weight_b. The
+reconstruction uses the same words at every supply and temperature.
 
 The block diagram is shown below.
 
@@ -58,10 +58,10 @@ The macro pins are listed in the table below.
      - clock generator and switch drivers, same range
    * - vinp, vinn
      - input
-     - differential input, 0.8 V ± 0.3 V on each pin
+     - differential input, 0.8 V ± 0.3 V on each pin, from a source of at most 1 kΩ per pin
    * - vrefp, vrefn
      - input
-     - references, 1.1 V and 0.5 V
+     - references, 1.1 V and 0.5 V, each from a source of at most 50 Ω
    * - ibias
      - input
      - 10 uA into a diode-connected NMOS
@@ -116,13 +116,14 @@ The controller pins are listed in the table below.
 3. Electrical characteristics
 =============================
 
-Every figure in this section and the next comes from the CI run of commit 64a4092 on
-2026-12-21 (`.ci/run` on a clean clone, SIGNOFF OPEN with the items of the pending list
-open). The column Source says what was simulated: the transistors (every block from its
-schematic, with estimated wire loads, and the capacitor array extracted from its layout), or
-the real-number model with its parameters from block runs of the same netlists at the same
-corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
-ff_hot (1.98 V, 85 C), with the passives slow at the ss corners and fast at ff_hot.
+Every figure in this section and the next comes from the CI run of commit 53d2bed on
+2026-12-22 (`.ci/run` on a clean clone, SIGNOFF PASS for the converter and for the capacitor
+array), whose netlists, benches and controller are the ones shipped. The column Source says
+what was simulated: the transistors (every block from its schematic, with estimated wire
+loads, and the capacitor array extracted from its layout), or the real-number model with its
+parameters from block runs of the same netlists at the same corner. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the
+passives slow at the ss corners and fast at ff_hot.
 
 The operating conditions are given in the table below.
 
@@ -162,10 +163,26 @@ The operating conditions are given in the table below.
      -
      - 1.1, 0.5
      -
+   * - Source resistance of vinp and vinn, each pin (kΩ)
+     -
+     -
+     - 1
+   * - Source resistance of vrefp and vrefn, each pin (Ω)
+     -
+     -
+     - 50
    * - Bias current into ibias (uA)
      -
      - 10
      -
+
+Each input pin charges about 2 pF of sampling capacitance (Cs and Cf of both paths) from the
+previous conversion's plate voltages within the 250 ns of tracking, so a source of tens of kΩ,
+such as a plain resistive divider, does not settle in that time and must be buffered. The
+reference pins carry the ladder's 10 uA and the charge that every amplify phase switches onto
+them (vrefn also takes the top plates while they sample), with 21 pF between vrefp and vrefn
+on chip. The whole-macro and stage runs behind this datasheet drive each input pin through
+1 kΩ and each reference pin through 50 Ω, and no bench runs a higher source resistance.
 
 The converter's characteristics after trim are given in the table below. The worst value is
 taken over the four corners, and the words at each corner come from the trim of the same
@@ -187,12 +204,12 @@ process at 1.8 V and 27 C.
      -
    * - DNL (LSB)
      - 0.37
-     - 0.44 (ff_hot)
+     - 0.50 (ff_hot)
      - ≤ 0.8
      - model, 19,000-conversion ramp
    * - DNL over 8 mismatch samples at tt (LSB)
      -
-     - 0.44
+     - 0.42
      - ≤ 0.8
      - model
    * - Missing codes
@@ -201,13 +218,13 @@ process at 1.8 V and 27 C.
      - 0
      - model
    * - INL, end point (LSB)
-     - 0.48
-     - 0.48 (tt)
+     - 0.34
+     - 0.39 (ff_hot)
      - ≤ 1 (stretch)
      - model
    * - SNDR, 100.2 kHz at -0.5 dBFS (dB)
-     - 59.7
-     - 59.0 (ff_hot)
+     - 59.8
+     - 59.1 (ff_hot)
      - ≥ 54 (≥ 58 at tt)
      - model, 8192-point coherent FFT
    * - Model against transistors, eight DC inputs (LSB)
@@ -221,35 +238,35 @@ process at 1.8 V and 27 C.
      - ≤ 4
      - transistors
    * - Offset, untrimmed (LSB)
-     - -0.10
-     - -0.10 to 0.02
+     - -0.04
+     - -0.16 to -0.04
      - reported
      - transistors
    * - Offset under mismatch, 3 sigma (LSB)
-     - -21.8 to +25.2
+     - -18.6 to +19.8
      -
      - reported
      - transistors, 16 samples
    * - Gain error, untrimmed (%)
-     - 0.18
-     - 0.17 to 0.18
+     - 0.14
+     - 0.14 to 0.18
      - reported
      - transistors
    * - Power with reference and bias current (mW)
      - 1.10
-     - 1.34 (ff_hot)
+     - 1.33 (ff_hot)
      - ≤ 3 at tt
      - transistors
    * - Start-up from a supply ramp (us)
-     - 2.44
-     - 2.44 (tt)
+     - 1.88
+     - 2.00 (ss_cold, ss_hot)
      - ≤ 5
      - transistors
 
 The model's noise is an estimate from .noise, because ngspice devices are silent in a
-transient. Its block runs give the sampled kT/C noise of one path as 84.5 uV rms at tt (69.9
-to 97.6 uV over the corners) and the OTA's input-referred noise over the loop's bandwidth as
-178 uV rms at tt (156 to 215 uV), both differential, integrated from 10 kHz. The model draws
+transient. Its block runs give the sampled kT/C noise of one path as 86.2 uV rms at tt (71.1
+to 99.7 uV over the corners) and the OTA's input-referred noise over the loop's bandwidth as
+172 uV rms at tt (152 to 207 uV), both differential, integrated from 10 kHz. The model draws
 them as Gaussian values at each sample and each amplify phase. An LSB is 1.17 mV.
 
 The figures of the analog core are given in the table below.
@@ -269,37 +286,70 @@ The figures of the analog core are given in the table below.
      - ≥ 66
      - transistors
    * - MDAC loop phase margin, amplify and hold (deg)
-     - 69.3
-     - 66.4 (ss_cold)
+     - 79.4
+     - 76.0 (ss_cold)
      - ≥ 60
      - extracted array
    * - Residue settling error at the sampling instant (mV)
-     - 0.005
-     - 0.040 (ss_cold)
+     - 0.021
+     - 0.067 (ss_hot)
      - ≤ 0.5
      - extracted array
    * - Path gain mismatch before trim, mean ± 3 sigma (%)
-     - -0.097 to +0.122
+     - -0.066 to +0.069
      -
      - ±1
      - extracted array, 16 samples
    * - Comparator threshold error, mean ± 3 sigma (mV)
-     - -25.6 to +24.7
+     - -25.7 to +36.5
      -
      - ±50
      - transistors, 16 samples
    * - Common-mode and gain-boost loop phase margins (deg)
-     - 85.8, 56.0
-     - 82.7, 53.6
+     - 89.8, 56.3
+     - 88.3, 54.0 (ff_hot)
      - ≥ 45
      - transistors
 
-Two rows of the specification are not met and stand on the pending list. Every device of the
-bootstrapped input switches must stay within 10 mV of the supply. After a supply ramp the
-sampled bottom plates are kicked 199 mV over the supply at tt and 146 mV at ss_cold while the
-common-mode feedback settles, and at ss_cold the switch alone exceeds the supply by 22.4 mV
-in the non-overlap gap inside tracking. The comparators also decide late at the slow corners
-in the macro (about 40 to 63 mV outside ±Vref/4 at ss_cold), which the redundancy absorbs.
+The hold phase sets the MDAC loop's phase margin at every corner; amplify gives 89.2 to
+90.2 deg at tt. The comparator thresholds are judged at tt over 16 samples, each threshold
+within ±50 mV at three sigma (+13.9 mV mean and 7.5 mV sigma at +Vref/4, -13.3 mV and 4.2 mV
+at -Vref/4).
+
+The project's rows on the bootstrapped input switches and on the comparators in the macro are
+given in the table below. Every row of the specification that is built is met in this run;
+the second input channel is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Typ (tt)
+     - Worst
+     - Limit
+     - Source
+   * - Largest device voltage over the supply, four switches in the macro, supply ramp,
+       start-up hold and one frame (mV)
+     - 4.0
+     - 6.4 (ff_hot)
+     - ≤ 10
+     - transistors
+   * - The same, switch alone from its drivers (mV)
+     - 2.8
+     - 4.1 (ss_cold)
+     - ≤ 10
+     - transistors
+   * - Largest absolute device voltage in the four switches (V)
+     - 1.804
+     - 1.985 (ff_hot)
+     -
+     - transistors
+   * - Decisions in the macro more than 25 mV on the wrong side of a threshold
+     - 0
+     - 0
+     - 0
+     - transistors, convert bench
 
 4. Timing
 =========
@@ -375,12 +425,16 @@ The timing figures are given in the table below.
      - Max
      - Source
    * - Clock edge to dec_hi, dec_lo (ns)
-     - 2.82 (ff_hot)
-     - 5.32 (ss_hot)
+     - 2.806 (ff_hot)
+     - 5.307 (ss_hot)
      - transistors, convert bench
+   * - Clock edge to dec_hi, dec_lo (ns)
+     - 2.89 (ff_hot)
+     - 5.40 (ss_hot)
+     - transistors, clock_gen bench
    * - Non-overlap gap (ns)
-     - 1.71 (ff_hot)
-     - 3.31 (ss_hot)
+     - 1.73 (ff_hot)
+     - 3.32 (ss_hot)
      - transistors, clock_gen bench
    * - Amplify window at 49% duty (ns)
      - 57.2 (ss_hot)
@@ -391,18 +445,21 @@ The timing figures are given in the table below.
      - 177
      - RTL
    * - Controller setup slack, routed, slow and fast corners (ns)
-     - 34.62
+     - 33.89
      -
      - OpenROAD, 5% derate
    * - Controller hold slack, routed, slow and fast corners (ns)
-     - 0.139
+     - 0.181
      -
      - OpenROAD, 5% derate
 
 The controller is routed with the stock sky130_fd_sc_hd flow with no routing violation. Its
-SDC bounds the decision pins' input delay after both clock edges by 2.81 to 5.36 ns, which
-encloses the transistors' clock-to-decision delays in the convert bench (2.820 to 5.323 ns)
-and in the clock_gen bench (2.86 to 5.35 ns).
+SDC bounds the decision pins' input delay after both clock edges by 2.81 to 5.45 ns. That
+window encloses the clock_gen bench's clock-to-decision delays (2.89 to 5.40 ns) and the
+convert bench's latest (5.307 ns), but the convert bench's earliest, 2.806 ns at ff_hot, lies
+4 ps before it. The minimum bound sets only the hold checks of the decision pins, and the
+worst hold slack of the routed controller over both Liberty corners is 0.181 ns, so a
+decision 4 ps earlier still leaves at least 0.176 ns.
 
 5. Trim procedure
 =================
@@ -436,7 +493,7 @@ range, as a ramp linear in time spreads it; random inputs wander too much in den
 The trim was checked at tt against the transistors. The trim bench runs the residue runs of
 both paths at two DC inputs and the model's production trim, once on the drawn array and
 once on a copy whose sampling capacitors are edited by +1% in path A and -0.6% in path B. The
-results are given in the table below (CI run of 64a4092, extracted array).
+results are given in the table below (CI run of 53d2bed, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -448,31 +505,31 @@ results are given in the table below (CI run of 64a4092, extracted array).
      - Residue gain B
      - Trim gain B
    * - as drawn
-     - 1.999382
-     - 1.999878
-     - 1.999429
-     - 1.999878
+     - 2.000189
+     - 1.999695
+     - 2.000095
+     - 1.999756
    * - Cs edited
-     - 2.009429
-     - 2.009567
-     - 1.993686
-     - 1.994158
+     - 2.009928
+     - 2.009690
+     - 1.994259
+     - 1.993794
 
 The largest difference is 0.025% against the limit of 0.05%, and the words move with the
-edit within 0.016% of what it predicts. On synthetic converters with 0.5% of path gain error
+edit within 0.0012% of what it predicts. On synthetic converters with 0.5% of path gain error
 the solver finds each gain within 0.0064% (pytest cases).
 
 6. Curves
 =========
 
 The DNL and INL of the trimmed model at ff_hot, the corner with the largest DNL, are shown
-below (CI run of 64a4092, 19,000-conversion ramp from -0.64 to +0.64 V with the model's
+below (CI run of 53d2bed, 19,000-conversion ramp from -0.64 to +0.64 V with the model's
 noise). The DNL is quantized by the ramp's 17 conversions a code.
 
 .. image:: plots/model_linearity.png
 
 The spectrum of the same model at ff_hot, the corner with the lowest SNDR, is shown below
-(100.2 kHz at -0.5 dBFS, 8192 conversions, no window, SNDR 59.0 dB). The floor is the model's
+(100.2 kHz at -0.5 dBFS, 8192 conversions, no window, SNDR 59.1 dB). The floor is the model's
 noise, estimated from .noise, and quantization.
 
 .. image:: plots/model_spectrum.png
@@ -488,7 +545,7 @@ units of 11.03 x 11.03 um (0.25 pF) in a common-centroid placement inside a ring
 with the summing nodes on met4 and met5 straps of equal length. It is drawn by
 layout/cap_array.py, is clean in Magic's and KLayout's DRC, matches its schematic in netgen,
 and is extracted with its wiring capacitance into every converter bench. Its path ratio
-mismatch lies within -0.057% to +0.054% at three sigma. The plot below is drawn by
-layout/cap_array_plot.py.
+mismatch lies within -0.059% to +0.057% at three sigma (cap_array configuration, same CI run).
+The plot below is drawn by layout/cap_array_plot.py.
 
 .. image:: plots/cap_array.png

@@ -153,10 +153,10 @@ its severity, the fix and the bench, row or test that covers it.
      - Row bootstrap_voltage (startup.excess_mv) at every corner, over all four switches with
        each input at 0.5 V and 1.1 V, through the supply ramp and three conversions of the
        ramp run. Rows bootstrap_excess, bootstrap_ron and bootstrap_off judge the switch
-       alone from its drivers. Both excess rows are still missed and stand on the pending
-       list: before the CMFB settles, a sampling path's floating bottom plates are kicked up
-       to 0.28 V over the supply at tt, and at ss_cold the bottom plate of the boost capacitor
-       is released in the gap in the middle of tracking (22 mV).
+       alone from its drivers. Both excess rows were missed at this stage: before the CMFB
+       settled, a sampling path's floating bottom plates were kicked up to 0.28 V over the
+       supply at tt, and at ss_cold the bottom plate of the boost capacitor was released in
+       the gap in the middle of tracking (22 mV). Cases B1 and B2 give the fixes.
    * - C2
      - Settling and path gains moved with the simulator's tolerances by as much as the
        figures themselves: 0.008 mV of settling error at ss_cold against 0.166 mV at tt, and
@@ -422,5 +422,15 @@ or test that covers it.
      - The CI run took 40 to 56 minutes on 8 cores and 275 to 340 CPU minutes, with path_gain
        at 85 to 114.
      - Serious
-     - CI_FIX
+     - The path gain bench and the CMFB recovery run simulate the stage with the clock
+       generator's logic in XSPICE, conversions bypass devices that have not moved, and the
+       model's Icarus cost per conversion was cut. The CI run of 53d2bed took 11 minutes and
+       76 CPU minutes.
      - The README's table of CPU minutes for each bench, from the CI run.
+   * - D11
+     - README and datasheet gave commit 64a4092's figures and two closed misses, and no source
+       impedance at the pins.
+     - Moderate
+     - Refilled from the CI run of 53d2bed; sources of at most 1 kΩ (inputs) and 50 Ω
+       (references).
+     - README, datasheet.

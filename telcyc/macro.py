@@ -41,7 +41,7 @@ STARTUP_CLOCKS = product_startup_clocks()
 
 # Runs from the servo operating point start with the OTA in its reset state and a settled
 # common mode, so they convert without a hold: their first frame's residues agree with the
-# next frame's within 1 uV at the input (doc/tolerance.rst, section 5).
+# next frame's within 1 uV at the input (the note on simulator tolerances, section 7).
 SETTLED_STARTUP_CLOCKS = 0
 
 # SC CMFB control node, which has no DC path of its own

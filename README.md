@@ -53,8 +53,8 @@ The macro ports are listed in the table below.
 |---|---|---|
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
 | vddd, vssd | supply | clock generator and drivers, same range |
-| vinp, vinn | input | 0.8 V ± 0.3 V each |
-| vrefp, vrefn | input | 1.1 V and 0.5 V |
+| vinp, vinn | input | 0.8 V ± 0.3 V each, from a source of at most 1 kΩ per pin |
+| vrefp, vrefn | input | 1.1 V and 0.5 V, each from a source of at most 50 Ω |
 | ibias | input | 10 uA into a diode-connected NMOS |
 | clk | input | 8 MHz, duty 50 ± 1% |
 | run1, hold1, track1 | input | enables of the phi1 switches, launched on the falling edge, settled at least 1 ns before the rising edge that opens their phase |
@@ -99,33 +99,42 @@ ramp gives the words.
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 64a4092
-(2026-12-21, 8 cores), which ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the
-capacitor array. The capacitor array is simulated as extracted from its layout (wiring
-capacitance included) and every other block from its schematic with estimated wire loads,
-so the three rows that the specification judges on the extracted array (loop phase margin,
-residue settling, path gain mismatch) are judged on it.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 53d2bed
+(2026-12-22, 8 cores), which ended in SIGNOFF PASS for the converter and for the capacitor
+array. The netlists, benches, controller and layout script are those of that commit. The
+capacitor array is simulated as extracted from its layout (wiring capacitance included) and
+every other block from its schematic with estimated wire loads, so the three rows that the
+specification judges on the extracted array (loop phase margin, residue settling, path gain
+mismatch) are judged on it. signoff/pending holds only the second input channel, a part of
+the specification not built yet, which sign-off prints and does not judge.
 
 The rows of the specification and the project's rows judged at every corner are given in the
-table below. A figure in bold is missed and stands on the pending list.
+table below. Every row is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | ota_gain: OTA DC gain over ±0.6 V (dB) | ≥ 66 | 92.6 | 94.0 | 89.8 | 89.5 |
-| loop_phase_margin: MDAC loop, amplify and hold (deg) | ≥ 60 | 69.3 | 66.4 | 66.7 | 68.9 |
-| residue_settling: largest error over 2 ns before the sampling instant (mV) | ≤ 0.5 | 0.005 | 0.040 | 0.006 | 0.016 |
+| loop_phase_margin: MDAC loop, amplify and hold (deg) | ≥ 60 | 79.4 | 76.0 | 76.9 | 78.3 |
+| residue_settling: largest error over 2 ns before the sampling instant (mV) | ≤ 0.5 | 0.021 | 0.035 | 0.067 | 0.032 |
 | convert_typical, convert_corners: largest code error (LSB) | ≤ 4 | 1 | 1 | 1 | 1 |
-| cm_phase_margin: SC CMFB loop (deg) | ≥ 45 | 85.8 | 82.7 | 84.4 | 85.6 |
-| boost_phase_margin: smallest gain-boost loop (deg) | ≥ 45 | 56.0 | 59.9 | 57.4 | 53.6 |
-| startup: supply ramp to a common mode within 50 mV of 0.8 V and charged boost capacitors (us) | ≤ 5 | 2.44 | 2.38 | 1.94 | 1.69 |
-| cmfb_recovery: CMFB control at ground to settled common mode (us) | ≤ 5 | 1.13 | 0.88 | 1.00 | 1.50 |
-| startup_first_code: first conversion after ready (LSB) | ≤ 4 | 1 | 1 | 0 | 1 |
-| bootstrap_voltage: largest excess over the supply, four switches in the macro (mV) | ≤ 10 | **199** | **146** | 3.8 | 6.2 |
-| bootstrap_excess: the same, switch alone from its drivers (mV) | ≤ 10 | 2.8 | **22.4** | 3.1 | 3.4 |
+| comparator_timing: decisions in the macro more than 25 mV on the wrong side of a threshold | 0 | 0 | 0 | 0 | 0 |
+| cm_phase_margin: SC CMFB loop (deg) | ≥ 45 | 89.8 | 90.2 | 90.5 | 88.3 |
+| boost_phase_margin: smallest gain-boost loop (deg) | ≥ 45 | 56.3 | 60.1 | 57.7 | 54.0 |
+| startup: supply ramp to a common mode within 50 mV of 0.8 V and charged boost capacitors (us) | ≤ 5 | 1.88 | 2.00 | 2.00 | 1.75 |
+| cmfb_recovery: CMFB control at ground to settled common mode (us) | ≤ 5 | 1.13 | 0.88 | 1.07 | 1.38 |
+| startup_first_code: first conversion after ready (LSB) | ≤ 4 | 1 | 1 | 1 | 1 |
+| bootstrap_voltage: largest excess over the supply, four switches in the macro (mV) | ≤ 10 | 4.0 | 3.9 | 3.3 | 6.4 |
+| bootstrap_excess: the same, switch alone from its drivers (mV) | ≤ 10 | 2.8 | 4.1 | 3.1 | 3.4 |
 | bootstrap_ron: on-resistance over 0.5 to 1.1 V (ohm) | ≤ 300 | 147 | 143 | 223 | 147 |
 | bootstrap_off: track fall to switch off (ns) | ≤ 1.5 | 1.07 | 1.43 | 1.44 | 0.83 |
-| clock_gap_min, clock_gap_max: non-overlap gap (ns) | 1.5 to 4 | 2.09, 2.25 | 3.04, 3.27 | 3.05, 3.31 | 1.71, 1.86 |
-| decide_margin: gap left after comparator and latches (ns) | ≥ 0.3 | 2.01 | 2.82 | 2.83 | 1.65 |
+| clock_gap_min, clock_gap_max: non-overlap gap (ns) | 1.5 to 4 | 2.11, 2.26 | 3.06, 3.27 | 3.05, 3.32 | 1.73, 1.86 |
+| clock_phases: switch lines out of their frame, or tracking broken in its gaps | 0 | 0 | 0 | 0 | 0 |
+| decide_margin: gap left after comparator and latches (ns) | ≥ 0.3 | 1.95 | 2.76 | 2.80 | 1.60 |
+
+At every corner the hold phase sets the loop phase margin; amplify gives 89.2 to 90.2 deg at
+tt and 86.0 to 94.4 deg over the corners. The startup bench runs the controller's start-up
+hold and judges every device of the four bootstrapped switches from t = 0 through the supply
+ramp, the hold and one frame.
 
 The rows judged on the real-number model, and model agreement on the transistors, are given
 in the table below. At every corner the model is trimmed at 1.8 V and 27 C of the same process
@@ -134,31 +143,31 @@ both the transistors and the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| dnl: largest DNL after trim (LSB) | ≤ 0.8 | 0.37 | 0.32 | 0.32 | 0.44 |
+| dnl: largest DNL after trim (LSB) | ≤ 0.8 | 0.37 | 0.42 | 0.38 | 0.50 |
 | missing_codes: missing codes after trim | 0 | 0 | 0 | 0 | 0 |
-| sndr: SNDR after trim, 100.2 kHz, 0.5 dB below full scale (dB) | ≥ 54 | 59.7 | 60.1 | 59.5 | 59.0 |
-| inl (stretch): largest end-point INL after trim (LSB) | ≤ 1 | 0.48 | 0.34 | 0.44 | 0.42 |
-| sndr_typical (stretch): SNDR at tt (dB) | ≥ 58 | 59.7 | | | |
+| sndr: SNDR after trim, 100.2 kHz, 0.5 dB below full scale (dB) | ≥ 54 | 59.8 | 60.1 | 59.6 | 59.1 |
+| inl (stretch): largest end-point INL after trim (LSB) | ≤ 1 | 0.34 | 0.31 | 0.34 | 0.39 |
+| sndr_typical (stretch): SNDR at tt (dB) | ≥ 58 | 59.8 | | | |
 | model_agreement: model against transistors, eight DC inputs, same words (LSB) | ≤ 2 | 1 | 1 | 1 | 1 |
 | model_trim: trims of the model that found no words | 0 | 0 | 0 | 0 | 0 |
 
 Power at tt, 1.8 V and 27 C is 1.10 mW against 3 mW (row power). The largest absolute device
-voltage in the four switches is 1.998 V at tt and 1.986 V at ff_hot.
+voltage in the four switches is 1.804 V at tt and 1.985 V at ff_hot.
 
 The rows judged over 16 mismatch samples at tt are given in the table below.
 
 | Row | Limit | Mean | Sigma | Mean ± 3 sigma |
 |---|---|---|---|---|
-| path_gain_mismatch: path gain mismatch before trim (%) | ±1 at 3 sigma | +0.013 | 0.036 | -0.097 to +0.122 |
-| convert_mismatch: code error around the die's offset, two inputs near ±Vref/4 (LSB) | ≤ 4 each | 0.13 | 0.22 | largest 0.5 |
-| offset_mismatch: offset, untrimmed, reported (LSB) | none | +1.7 | 7.8 | -21.8 to +25.2 |
-| comparator_hi_threshold: threshold error of xcmp_hi (mV) | ±50 at 3 sigma | +7.0 | 5.9 | -10.6 to +24.7 |
-| comparator_lo_threshold: threshold error of xcmp_lo (mV) | ±50 at 3 sigma | -5.3 | 6.8 | -25.6 to +15.0 |
+| path_gain_mismatch: path gain mismatch before trim (%) | ±1 at 3 sigma | +0.001 | 0.022 | -0.066 to +0.069 |
+| convert_mismatch: code error around the die's offset, two inputs near ±Vref/4 (LSB) | ≤ 4 each | 0.25 | 0.26 | largest 0.5 |
+| offset_mismatch: offset, untrimmed, reported (LSB) | none | +0.6 | 6.4 | -18.6 to +19.8 |
+| comparator_hi_threshold: threshold error of xcmp_hi (mV) | ±50 at 3 sigma | +13.9 | 7.5 | -8.7 to +36.5 |
+| comparator_lo_threshold: threshold error of xcmp_lo (mV) | ±50 at 3 sigma | -13.3 | 4.2 | -25.7 to -0.8 |
 
 Over the model's 8 mismatch samples at tt (rows dnl_mismatch and model_trim_mismatch) the
-largest DNL after trim lies between 0.37 and 0.44 LSB against 0.8, no code is missing, every
-trim finds its words, the largest INL lies between 0.30 and 0.43 LSB and the SNDR between 59.5
-and 59.7 dB.
+largest DNL after trim lies between 0.37 and 0.42 LSB against 0.8, no code is missing, every
+trim finds its words, the largest INL lies between 0.29 and 0.49 LSB and the SNDR between 59.4
+and 59.8 dB.
 
 The rows judged at tt alone on the trim and the controller are given in the table below.
 
@@ -167,66 +176,73 @@ The rows judged at tt alone on the trim and the controller are given in the tabl
 | trim_words: trim words against the transistors' residue gains, and against the known edit (%) | ≤ 0.05 | 0.025 |
 | controller_bench: failed checks of the controller bench around the model | 0 | 0 |
 | controller_reset: unknown outputs after reset | 0 | 0 |
-| controller_setup_slack: worst setup slack, slow and fast corners, routed (ns) | ≥ 0 | 34.62 |
-| controller_hold_slack: worst hold slack, slow and fast corners, routed (ns) | ≥ 0 | 0.139 |
+| controller_setup_slack: worst setup slack, slow and fast corners, routed (ns) | ≥ 0 | 33.89 |
+| controller_hold_slack: worst hold slack, slow and fast corners, routed (ns) | ≥ 0 | 0.181 |
 | controller_route: routing violations | 0 | 0 |
 | sequencer: failed checks of the sequencer testbench | 0 | 0 |
 
 The trim bench runs the residue runs of the path gain bench and the model's production trim on
 the drawn array and on a copy whose sampling capacitors are edited by +1% (path A) and -0.6%
-(path B). The residue gains are 1.999382 and 1.999429 on the drawn array, where the trim gives
-1.999878 for both paths, and 2.009429 and 1.993686 on the edited one, where it gives 2.009567
-and 1.994158. The words move from the drawn to the edited array within 0.016% of what the edit
-predicts.
+(path B). The residue gains are 2.000189 and 2.000095 on the drawn array, where the trim gives
+1.999695 and 1.999756, and 2.009928 and 1.994259 on the edited one, where it gives 2.009690
+and 1.993794. The words move from the drawn to the edited array within 0.0012% of what the
+edit predicts.
 
 The figures that the benches print beside the rows are given in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | amplify window, phase start to the sampling path's early fall, 49% duty (ns) | 58.5 | 57.3 | 57.2 | 59.0 |
-| clock edge to dec_hi/dec_lo, minimum and maximum (ns) | 3.50, 3.72 | 4.96, 5.26 | 5.04, 5.32 | 2.82, 2.98 |
-| path gains A and B of the trim words, model at 1.8 V, 27 C (convert) | 1.99988, 1.99988 | 1.99994, 1.99994 | 1.99994, 1.99994 | 1.99988, 1.99988 |
-| offset (LSB) and gain error (%), untrimmed | -0.10, 0.18 | 0.02, 0.17 | 0.02, 0.17 | -0.10, 0.18 |
+| clock edge to dec_hi/dec_lo, minimum and maximum, convert bench (ns) | 3.486, 3.718 | 4.960, 5.242 | 5.004, 5.307 | 2.806, 3.003 |
+| the same, clock_gen bench (ns) | 3.55, 3.72 | 5.08, 5.29 | 5.09, 5.40 | 2.89, 3.07 |
+| path gains A and B of the trim words, model at 1.8 V, 27 C (convert) | 1.999695, 1.999756 | 1.999756, 1.999817 | 1.999756, 1.999817 | 1.999695, 1.999756 |
+| offset (LSB) and gain error (%), untrimmed | -0.04, 0.14 | -0.04, 0.14 | -0.04, 0.14 | -0.16, 0.18 |
+| output common mode of the ota_dc bench (V) | 0.785 | 0.784 | 0.785 | 0.794 |
 
-Four planted faults are run at every sign-off and each is caught: the NMOS gain-boost
-amplifiers left unconnected fail ota_gain, the reference ladder's threshold taps placed one
-unit from each end fail dnl on the model (DNL of 139 to 141 LSB, 932 missing codes at tt),
-start read one clock late fails the sequencer row, and one unit of the capacitor array
-strapped to the other path fails the array's LVS. The array is clean in Magic's and
-KLayout's DRC and matches its schematic in netgen, and its ratio mismatch between the paths
-(row path_ratio_mismatch) lies within -0.057% to +0.054% at three sigma at every corner.
+Three planted faults are run at every sign-off of the converter and each is caught: the NMOS
+gain-boost amplifiers left unconnected fail ota_gain (54.7 to 61.2 dB), the reference ladder's
+threshold taps placed one unit from each end fail dnl on the model (DNL of 128.4 to 129.0 LSB,
+932 missing codes at every corner), and start read one clock late fails the sequencer row (two
+failed checks). A fourth, one unit of the capacitor array strapped to the other path, fails
+the array's LVS in its own configuration. The array is clean in Magic's and KLayout's DRC and
+matches its schematic in netgen, and its ratio mismatch between the paths (row
+path_ratio_mismatch) lies within -0.059% to +0.057% at three sigma at every corner.
 
 The crossing corners that the ranges allow beyond the four of the sign-off (slow and cold at
 1.98 V, fast and hot at 1.62 V, each process against the other passives, sf and fs) are run
-outside CI by `make crossings`, and doc/crossings.rst records every figure; no row is missed
-there.
+outside CI by `make crossings`. doc/crossings.rst records every figure of its run on commit
+c9799e2, in which no row was missed. That run predates the present comparators, the bridged
+tracking, the start-up hold and the array's present routing, and has not been repeated on
+the netlists of commit 53d2bed.
 
 ## 4. Simulation cost
 
 The CPU minutes of each bench in the same CI run are given in the table below, summed over
-its corners and samples, with every core loaded. A whole-macro run at the conversion benches'
-tolerances cost 1.1 CPU minutes per simulated microsecond, and 3.1 to 3.4 at the
-settling tolerance; doc/tolerance.rst gives the study that chose them.
+its corners and samples as each bench printed them. In that run a whole-macro conversion
+cost 0.39 to 0.41 CPU minutes per simulated microsecond, the settling runs at their tighter
+tolerance 0.99 to 1.10, and the stage runs of the path gain bench 0.13 to 0.15;
+doc/tolerance.rst gives the study that chose the tolerances.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| path_gain | 16 mismatch samples at tt | 85 |
-| startup | 4 corners, two runs each | 51 |
-| convert | 4 corners, two conversion runs, the model's block runs at the corner and at 1.8 V, 27 C, trim and DC conversions on the model | 43 |
-| settling | 4 corners, two runs each | 28 |
-| model | 4 corners and 8 mismatch samples at tt; block runs, trim ramp, linearity ramp and sine | 20 |
-| controller_flow | one ORFS run on two cores | 15 |
-| trim | tt: two residue runs and two sets of model block runs and trims | 11 |
-| planted faults | the ladder fault reruns the model at 4 corners | about 8 |
-| clock_gen | 4 corners | 8 |
-| comparator | 16 mismatch samples at tt | 2 |
-| bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 5 |
+| convert | 4 corners, two conversion runs, the model's block runs at the corner and at 1.8 V, 27 C, trim and DC conversions on the model | 16.5 |
+| startup | 4 corners, the ramp run and the CMFB recovery stage run | 9.9 |
+| model | 4 corners and 8 mismatch samples at tt; block runs, trim ramp, linearity ramp and sine | 9.3 |
+| settling | 4 corners, two runs each | 9.1 |
+| controller_flow | one ORFS run on two cores | 7.1 |
+| path_gain | 16 mismatch samples at tt, stage runs | 4.9 |
+| trim | tt: two residue runs and two sets of model block runs and trims | 4.3 |
+| comparator | 16 mismatch samples at tt | 4.0 |
+| planted faults | the ladder fault reruns the model at 4 corners, the boost fault ota_dc | 4.0 |
+| clock_gen | 4 corners | 2.5 |
+| bootstrap, ota_dc, mdac_loop, boost_loop, cm_loop | 4 corners each | 3.1 |
 | cap_array configuration, sequencer, controller_bench | | under 1 |
-| total | | about 275 |
+| total | | about 75 |
 
-The whole of `.ci/run` took 40 minutes of wall time on 8 cores. The controller flow starts
-late in the run, because sign-off runs the benches in the order of their rows, and its 12
-minutes on two cores end the specification's part of the run.
+The whole of `.ci/run` took 11.0 minutes of wall time on 8 cores and 76 CPU minutes (user and
+system, the Python environment and the tests included), against the budget of 180. The
+converter's rows took 562 s of wall time and its planted faults 70 s; the trim bench ends the
+rows.
 
 ## 5. Commands
 
@@ -242,9 +258,9 @@ The other targets are listed in the table below.
 |---|---|
 | make layout | draws the capacitor array into build/gds/cap_array.gds |
 | make signoff | the sign-off of both configurations |
-| make crossings | each block's shortest bench at the crossing corners, written to doc/crossings.rst (outside CI, about 24 CPU minutes) |
+| make crossings | each block's shortest bench at the crossing corners, written to doc/crossings.rst (outside CI, about 24 CPU minutes in its run on commit c9799e2) |
 | make plots | the layout plot, with KLayout's Python module ($PYTHON_EXE), and the model's DNL, INL and spectrum plots from a model run folder (MODEL_RUN, MODEL_LABEL), with matplotlib |
-| make flow | the controller through the stock ORFS flow into build/flow, printing its slack and routing figures (about 17 CPU minutes) |
+| make flow | the controller through the stock ORFS flow into build/flow, printing its slack and routing figures (7.1 CPU minutes as the controller_flow bench of the CI run) |
 | make tables | the gm/ID and delay tables, after a kit update |
 
 `.ci/run` is the whole CI job from a clean clone: the tests, the layout, and `signoff run` on
@@ -274,48 +290,39 @@ OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## 7. Known weaknesses
 
-The bootstrapped switches are not yet within 10 mV of the supply everywhere. Before the CMFB
-has settled after a supply ramp, the OTA outputs sit at the rails, and when a sampling path's
-switches open its floating bottom plates (the switches' outputs) are kicked up to 0.2 V over
-the supply at tt and ss_cold. At ss_cold the clock generator's track line drops in the
-non-overlap gap in the middle of tracking, and the bottom plate of the boost capacitor is
-released for that gap. Both rows stand on the pending list, with three recorded attempts.
+Under mismatch the converter's offset reaches -18.6 to +19.8 LSB at three sigma, from the
+shared OTA. The specification reports offset untrimmed.
 
-At the slow corners the comparators decide late in the macro. The strobe, the latching of the
-other comparator and the opening late-phase switches all kick the OTA output while the latch
-regenerates, so residues 40 to 63 mV outside ±Vref/4 give d = 0 at ss_cold. The redundancy
-absorbs it and every code is right, but the comparator bench, which does not see the kicks,
-overstates the margin. It also costs the settling bench its largest step in path B at
-ss_cold: r4 = -0.185 V was left undecided there, so the adjacent pair that the bench picks
-steps path B by 0.196 V instead of about 0.41 V as at the other corners. Three remedies were
-tried and are recorded in the note on the comparators' late decisions. The best, a later fall
-of the late phase with a tail switch for each input pair, brought ss_cold to 26 mV outside,
-but the comparator bench then found no threshold on 3 of its 16 samples, so it was not kept.
-The item stands on the pending list.
+The controller's SDC takes 2.81 ns as the earliest decision after a clock edge, while the
+convert bench's earliest decision is 2.806 ns at ff_hot. The minimum bound sets only the hold
+checks of the decision pins, and the routed controller's worst hold slack over both Liberty
+corners is 0.181 ns, so a decision 4 ps earlier leaves at least 0.176 ns.
 
-Under mismatch the converter's offset reaches -22 to +25 LSB at three sigma, from the shared
-OTA. The specification reports offset untrimmed.
-
-The SC CMFB holds the output common mode 15 to 28 mV above 0.8 V over the corners. Magic
-does not treat capm as a shield between met4 and met3, so the extracted array carries about
-10 fF a unit more than the real one, the same for every unit. The OTA's slew rate and loaded
-gain-bandwidth have no bench of their own; the settling row judges their effect.
+In the ota_dc bench the SC CMFB holds the output common mode at 0.784 to 0.794 V over the
+corners. The array keeps met4 and met5 off each MIM unit beyond its via3 landing, because
+Magic does not treat capm as a shield between met4 and met3. The model bench's array run at tt
+reads Cs and Cf at 500.93 fF, of which the trim bench takes 99.81% as MIM. The OTA's slew rate
+and loaded gain-bandwidth have no bench of their own; the settling row judges their effect.
 
 The model takes its clock-to-decision delay (3.5 ns) and its amplify window (58.5 ns) as fixed
-values from the tt runs rather than from runs at each corner; they place the decision pins'
+values near the tt runs rather than from runs at each corner; they place the decision pins'
 edges and set a settling term below 1e-6. The model applies the OTA's input offset,
 ota_offset_uv, at its summing node in the hold and in every amplify phase. The value is the
 gate difference that holds the output at zero in the stage of the blocks deck, with path A
-amplifying at the zero decision. It is below 1 nV at the nominal corners and lay between -0.6
-and +2.8 mV over the model's 8 mismatch samples at tt, from the stage's own draw. It holds
-neither the switches' charge injection nor the comparators' offsets, so it is not the macro's
-offset of the same seed. Under mismatch each block deck of the model draws its own devices
-(the array alone, the stage and the sampling bench of the blocks deck, and the comparator
-deck), so one model sample mixes several draws and is not the transistor die of the same
-seed. The OTA noise is integrated from 10 kHz, so flicker noise is left out, and slewing is
-not modelled.
+amplifying at the zero decision. It is below 1 nV at the nominal corners and lies between
+-0.60 and +2.84 mV over the model's 8 mismatch samples at tt, from the stage's own draw. It
+holds neither the switches' charge injection nor the comparators' offsets, so it is not the
+macro's offset of the same seed. Under mismatch each block deck of the model draws its own
+devices (the array alone, the stage and the sampling bench of the blocks deck, and the
+comparator deck), so one model sample mixes several draws and is not the transistor die of
+the same seed. The OTA noise is integrated from 10 kHz, so flicker noise is left out, and
+slewing is not modelled.
 
-The model carries the other path's plates coupled onto the top plates (0.10 fF
-differential, -0.015% of gain). The residue fit takes the other path's previous decision,
-which the same coupling carries over (61 to 69 uV a step), as a term of its own. The stage
-holds a further +0.012% of gain that the model lacks, which was not traced.
+The model carries the other path's plates coupled onto the top plates (0.034 fF differential
+onto path A and 0.033 fF onto path B in the model bench's array run at tt), and the residue
+fit takes the other path's previous decision, which the same coupling carries over, as a term
+of its own. The trim words lie 0.025% (path A) and 0.017% (path B) below the transistors'
+residue gains in the trim bench. The terms of that difference were traced on commit e75e6a1,
+whose array had the earlier routing, in the note on the trim words above the residue gains,
+which left a gain term of about +0.012% in the stage that the model lacks; the trace has not
+been repeated on the present array.
